@@ -1,0 +1,108 @@
+"""Modulator from power-up with a DC input: bitstream density over 512 counted cycles."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from meissa import measure, spice  # noqa: E402
+
+PERIOD = 3.90625e-6
+WARMUP = 64
+COUNTED = 512
+RAMP = 10e-6
+VCM = 0.55
+
+DECK = """
+.param vcm={vcm} vin={vin} tper={period}
+.options method=gear
+
+* supply ramp through its own impedance
+VSUP VSUPI 0 pwl(0 0 10u {vdd})
+RSUP VSUPI VDD 1
+
+* references and input through their source impedances
+VVCM VCMI 0 {{vcm}}
+RVCM VCMI VCM 100
+VREFP VRPI 0 {{vcm+0.3}}
+RREFP VRPI VREFP 100
+VREFN VRNI 0 {{vcm-0.3}}
+RREFN VRNI VREFN 100
+VVIN VINI 0 {{vcm+vin}}
+RVIN VINI VIN 1k
+
+* 256 kHz clock with 2 ns edges
+VCLK CLKI 0 pulse(0 {vdd} {delay} 2n 2n {{tper/2-2n}} {{tper}})
+RCLK CLKI CLK 100
+
+* trim code 8, test pin held near the op-amp diode's voltage
+RT3 VDD TRIM3 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
+VTEST TESTI 0 0.4
+RTEST ITEST TESTI 10k
+
+XDUT VDD 0 VIN VCM VREFP VREFN CLK TRIM3 TRIM2 TRIM1 TRIM0 ITEST Q meissa_analog
+CQ Q 0 10f
+
+.save v(q) v(xdut.lat) v(vdd) i(vsup) i(vtest) v(xdut.x1) v(xdut.x2)
+.tran 20n {tstop} 0 20n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata dc.txt v(q) v(xdut.lat) v(vdd) i(vsup) i(vtest) v(xdut.x1) v(xdut.x2)
+.endc
+"""
+
+
+def rising_edges(times, values, level):
+    """Instants where a waveform crosses level going up, linearly interpolated."""
+    above = values >= level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def main():
+    vin = float(os.environ.get("SIGNOFF_VIN", "0.03"))
+    vdd = float(spice.corner_setting("vdd"))
+    cycles = WARMUP + COUNTED + 2
+    body = DECK.format(vcm=VCM, vin=vin, period=PERIOD, vdd=vdd, delay=PERIOD / 2,
+                       tstop=cycles * PERIOD)
+    spice.run(body, "dc", composites=("int1", "int2", "meissa_analog"))
+    data = measure.read_wrdata(spice.workdir("dc") / "dc.txt")
+    time = measure.column(data, "time")
+
+    # one decision a LAT rise; read Q just before the next one
+    edges = rising_edges(time, measure.column(data, "v(xdut.lat)"), vdd / 2)
+    if edges.size < cycles - 2:
+        raise SystemExit(f"only {edges.size} comparator clocks in {cycles} cycles")
+    strobes = edges[WARMUP + 1:WARMUP + 1 + COUNTED] - 50e-9
+    bits = measure.bits_from_levels(measure.sample_at(time, measure.column(data, "v(q)"), strobes), vdd)
+    density = measure.density(bits)
+    error = measure.density_error_pct(density, vin)
+
+    # supply power over the counted cycles
+    counted = (time >= strobes[0]) & (time <= strobes[-1])
+    supply = measure.column(data, "i(vsup)")
+    power = -vdd * np.trapezoid(supply[counted], time[counted]) / (time[counted][-1] - time[counted][0])
+
+    # start-up: test-pin current within 2 % of its final value, from VDD up
+    test = -measure.column(data, "i(vtest)")
+    final = np.mean(test[counted])
+    outside = np.flatnonzero(np.abs(test - final) > 0.02 * abs(final))
+    startup = max(time[outside[-1]] - RAMP, 0.0) if outside.size else 0.0
+
+    print(f"counted cycles: {COUNTED}, ones: {int(bits.sum())}")
+    print(f"density = {density:.6f}")
+    print(f"density_error_pct = {error:.4f}")
+    print(f"power_uw = {power * 1e6:.3f}")
+    print(f"startup_us = {startup * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""meissa: design scripts, trim procedure and measurements for the meissa modulator."""

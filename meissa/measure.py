@@ -1,0 +1,279 @@
+"""Measurements on simulated waveforms: bitstreams, loop responses, PSRR."""
+
+import math
+import pathlib
+
+import numpy as np
+
+FULL_SCALE = 0.3
+SPAN = 1.0
+
+
+def finite_vector(values, what):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{what}: expected a non-empty 1-D sequence, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{what}: {int(np.sum(~np.isfinite(array)))} values are not finite")
+    return array
+
+
+def bit_vector(bits):
+    array = finite_vector(bits, "bits")
+    stray = np.flatnonzero((array != 0.0) & (array != 1.0))
+    if stray.size:
+        raise ValueError(f"bits: {stray.size} values are neither 0 nor 1, first {array[stray[0]]!r} at {stray[0]}")
+    return array
+
+
+def is_number(value):
+    return isinstance(value, (int, float, np.floating, np.integer)) and not isinstance(value, (bool, np.bool_))
+
+
+def positive(value, what):
+    if not (is_number(value) and math.isfinite(value) and value > 0):
+        raise ValueError(f"{what} must be a positive finite number, got {value!r}")
+    return float(value)
+
+
+def whole(value, what, least):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < least:
+        raise ValueError(f"{what} must be an integer of at least {least}, got {value!r}")
+    return int(value)
+
+
+# bitstreams
+
+def density(bits):
+    """Share of ones in a 0/1 sequence."""
+    return float(np.mean(bit_vector(bits)))
+
+
+def bits_from_levels(levels, vdd):
+    """Comparator output voltages to 0/1 at half supply.
+
+    A level strictly between 20 % and 80 % of vdd is an undecided bit and raises.
+    """
+    vdd = positive(vdd, "vdd")
+    array = finite_vector(levels, "levels")
+    undecided = np.flatnonzero((array > 0.2 * vdd) & (array < 0.8 * vdd))
+    if undecided.size:
+        first = undecided[0]
+        raise ValueError(f"{undecided.size} undecided levels, first {array[first]:.3f} V at sample {first} "
+                         f"(vdd {vdd:.3f} V)")
+    return (array > 0.5 * vdd).astype(np.int8)
+
+
+def ideal_density(vin, full_scale=FULL_SCALE):
+    """Density that an input vin (volts about VCM) should give: 0 at -full_scale, 1 at +full_scale."""
+    full_scale = positive(full_scale, "full_scale")
+    return 0.5 + np.asarray(vin, dtype=float) / (2.0 * full_scale)
+
+
+def density_error_pct(density, vin, full_scale=FULL_SCALE):
+    """|density - ideal density of vin| in % of the full-scale span.
+
+    vin is in volts about VCM and must lie within +-full_scale.
+    """
+    full_scale = positive(full_scale, "full_scale")
+    if not (is_number(density) and 0.0 <= density <= 1.0):
+        raise ValueError(f"density must lie in 0..1, got {density!r}")
+    if not (is_number(vin) and math.isfinite(vin) and abs(vin) <= full_scale):
+        raise ValueError(f"vin must lie within +-{full_scale} V of VCM, got {vin!r}")
+    return abs(float(density) - float(ideal_density(vin, full_scale))) / SPAN * 100.0
+
+
+# decimation
+
+def sinc3_kernel(ratio):
+    box = np.ones(ratio) / ratio
+    return np.convolve(np.convolve(box, box), box)
+
+
+def sinc3_decimate(samples, ratio=64):
+    """Third-order CIC decimation with unity DC gain, one output per ratio inputs.
+
+    Outputs fall after each whole block of ratio inputs.  Those whose impulse
+    response (3 * ratio - 2 long) still reaches before the first input are
+    dropped, which for ratio >= 3 are the first two.
+    """
+    ratio = whole(ratio, "ratio", 1)
+    array = finite_vector(samples, "samples")
+    kernel = sinc3_kernel(ratio)
+    ends = np.arange(ratio - 1, array.size, ratio)
+    ends = ends[ends >= kernel.size - 1]
+    if ends.size == 0:
+        raise ValueError(f"{array.size} samples give no settled output at ratio {ratio} "
+                         f"(at least {3 * ratio} needed)")
+    filtered = np.convolve(array, kernel)
+    return filtered[ends]
+
+
+def worst_deviation_pct(bits, ideal_density, ratio=64, delay=0):
+    """Worst |decimated bitstream - decimated ideal density| in % of span.
+
+    The bitstream is moved delay samples earlier, to undo the loop's own delay,
+    before both are decimated alike.
+    """
+    bits = bit_vector(bits)
+    ideal = finite_vector(ideal_density, "ideal_density")
+    if bits.size != ideal.size:
+        raise ValueError(f"bits ({bits.size}) and ideal_density ({ideal.size}) differ in length")
+    delay = whole(delay, "delay", 0)
+    if delay >= bits.size:
+        raise ValueError(f"delay {delay} leaves no samples of {bits.size}")
+    if delay:
+        bits = bits[delay:]
+        ideal = ideal[:-delay]
+    difference = sinc3_decimate(bits, ratio) - sinc3_decimate(ideal, ratio)
+    return float(np.max(np.abs(difference))) / SPAN * 100.0
+
+
+# waveforms
+
+def sample_at(times, values, instants):
+    """Linear interpolation of a waveform at given instants, all inside it."""
+    times = finite_vector(times, "times")
+    values = finite_vector(values, "values")
+    instants = finite_vector(instants, "instants")
+    if times.size != values.size:
+        raise ValueError(f"times ({times.size}) and values ({values.size}) differ in length")
+    if times.size < 2 or np.any(np.diff(times) < 0):
+        raise ValueError("times must be at least two non-decreasing points")
+    outside = np.flatnonzero((instants < times[0]) | (instants > times[-1]))
+    if outside.size:
+        raise ValueError(f"{outside.size} instants fall outside {times[0]:.6g} .. {times[-1]:.6g} s, "
+                         f"first {instants[outside[0]]:.6g} s")
+    return np.interp(instants, times, values)
+
+
+def strobe_times(first, period, count):
+    """The instants first + k * period for k = 0 .. count - 1."""
+    if not (is_number(first) and math.isfinite(first)):
+        raise ValueError(f"first must be a finite time, got {first!r}")
+    period = positive(period, "period")
+    count = whole(count, "count", 1)
+    return float(first) + period * np.arange(count)
+
+
+# loop response
+
+def ugf_pm(freq_hz, loop_gain):
+    """Unity-gain frequency and phase margin of a complex open-loop response.
+
+    freq_hz must increase.  The UGF is the first fall of |H| through 1,
+    interpolated in log f and log |H|.  The phase is unwrapped from the lowest
+    frequency and interpolated at the UGF the same way.
+
+    Sign convention: when the low-frequency phase of H is near 0, H is the loop
+    gain with the feedback's inversion left out, and the margin is the distance
+    of its phase from -180 deg (180 + phase).  When it is near +-180 deg, the
+    inversion is inside H, so we take -H and proceed alike.  A low-frequency
+    phase within 15 deg of +-90 deg cannot be told apart and raises, as do a
+    low-frequency gain below 1, no crossing and non-finite values.
+    """
+    freq = finite_vector(freq_hz, "freq_hz")
+    gain = np.asarray(loop_gain, dtype=complex)
+    if gain.shape != freq.shape:
+        raise ValueError(f"freq_hz {freq.shape} and loop_gain {gain.shape} differ in shape")
+    if not np.all(np.isfinite(gain)):
+        raise ValueError("loop_gain has values that are not finite")
+    if freq.size < 2 or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("freq_hz must be at least two positive, increasing frequencies")
+    if np.any(gain == 0):
+        raise ValueError("loop_gain has zeros")
+
+    magnitude = np.abs(gain)
+    if magnitude[0] < 1.0:
+        raise ValueError(f"low-frequency gain {magnitude[0]:.4g} is below 1")
+    start = math.degrees(abs(np.angle(gain[0])))
+    if 75.0 < start < 105.0:
+        raise ValueError(f"low-frequency phase {start:.1f} deg is too near 90 deg to tell the loop's sign")
+    if start >= 105.0:
+        gain = -gain
+
+    below = np.flatnonzero(magnitude < 1.0)
+    if below.size == 0:
+        raise ValueError(f"|H| never falls below 1 up to {freq[-1]:.4g} Hz")
+    i = below[0] - 1
+    log_freq = np.log(freq)
+    log_gain = np.log(magnitude)
+    share = log_gain[i] / (log_gain[i] - log_gain[i + 1])
+    ugf = math.exp(log_freq[i] + share * (log_freq[i + 1] - log_freq[i]))
+
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase_at_ugf = phase[i] + share * (phase[i + 1] - phase[i])
+    return ugf, float(180.0 + phase_at_ugf)
+
+
+def psrr_db(output_per_supply, signal_gain=1.0):
+    """Input-referred PSRR, 20 log10(|signal_gain| / |output_per_supply|), in dB."""
+    supply = complex(output_per_supply)
+    signal = complex(signal_gain)
+    for value, what in ((supply, "output_per_supply"), (signal, "signal_gain")):
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)) or value == 0:
+            raise ValueError(f"{what} must be finite and non-zero, got {value!r}")
+    return 20.0 * math.log10(abs(signal) / abs(supply))
+
+
+# ngspice output
+
+def read_wrdata(path):
+    """An ngspice wrdata file (wr_singlescale, wr_vecnames) as name -> array.
+
+    Names are kept as written.  A missing file, no data rows, rows of unequal
+    length, repeated names or unreadable numbers raise.
+    """
+    path = pathlib.Path(path)
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty")
+    names, rows = lines[0], lines[1:]
+    if not rows:
+        raise ValueError(f"{path}: no data rows")
+    if len(set(name.lower() for name in names)) != len(names):
+        raise ValueError(f"{path}: repeated column names {names} (written without wr_singlescale?)")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(names):
+            raise ValueError(f"{path}: line {number} has {len(row)} columns, the header {len(names)}")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable number ({error})") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: values that are not finite")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def column(data, name):
+    """One column of read_wrdata's result, matched without case; v(q) also finds q and q finds v(q)."""
+    wanted = name.replace(" ", "").lower()
+    bare = wanted[2:-1] if wanted.startswith("v(") and wanted.endswith(")") else wanted
+    accepted = {bare, f"v({bare})"}
+    found = [key for key in data if key.replace(" ", "").lower() in accepted]
+    if len(found) != 1:
+        raise ValueError(f"column {name!r}: {'none' if not found else 'several'} among {sorted(data)}")
+    return data[found[0]]
+
+
+def conversion_error(data, period, first, count, delay=0, ratio=64, full_scale=FULL_SCALE):
+    """Worst decimated deviation of a modulator run from its own input.
+
+    data is read_wrdata's result holding time, v(q), v(vin), v(vcm) and
+    v(vdd).  Q, VIN and VCM are strobed at first + k * period, Q is turned into
+    bits against the mean supply, and the bitstream is compared with the ideal
+    density of vin - vcm after decimation.  Returns a dict of error_pct, the
+    number of bits and of decimated outputs, the density and the supply used.
+    """
+    times = column(data, "time")
+    instants = strobe_times(first, period, count)
+    vdd = float(np.mean(column(data, "v(vdd)")))
+    levels = sample_at(times, column(data, "v(q)"), instants)
+    vin = sample_at(times, column(data, "v(vin)"), instants)
+    vcm = sample_at(times, column(data, "v(vcm)"), instants)
+
+    bits = bits_from_levels(levels, vdd)
+    ideal = ideal_density(vin - vcm, full_scale)
+    error = worst_deviation_pct(bits, ideal, ratio, delay)
+    outputs = sinc3_decimate(bits[delay:], ratio).size
+    return {"error_pct": error, "bits": bits.size, "outputs": outputs, "density": density(bits), "vdd": vdd}
