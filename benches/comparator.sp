@@ -11,8 +11,8 @@ vdd vdd 0 {vdd}
 vlat lat_src 0 pulse(0 {vdd} 1u 2n 2n {high} {period})
 rlat lat_src lat 100
 
-* x2 held by the second integrator; its output is about 10k with 0.5 pF seen from here
-* one warm-up decision, then alternating signs so every decision flips the latch
+* x2 as the holding second integrator drives it, about 10k (1/gm of its output stage) and 0.5 pF.
+* One warm-up decision, then alternating signs so that every decision flips the latch.
 vinp inp_src 0 pwl(0 {vcm-0.2}
 + {1u+1*period-1u} {vcm-0.2} {1u+1*period-0.9u} {vcm+1m}
 + {1u+2*period-1u} {vcm+1m} {1u+2*period-0.9u} {vcm-1m}
@@ -46,9 +46,9 @@ let half = supply / 2
 let period = 3.90625u
 let worst = 0
 let wrong = 0
-compose expect values 1 -1 1 -1 1 -1 1 -1
 let k = 0
 while k lt 8
+  let expect = 1 - 2 * (k - 2 * floor(k / 2))
   let start = 1u + (k + 1) * period - 10n
   let sample = start + 3.5u
   let tlat = -1
@@ -57,7 +57,7 @@ while k lt 8
   let vq = -1
   let vqb = -1
   meas tran tlat when v(lat)=$&half rise=1 td=$&start > /dev/null
-  if expect[k] gt 0
+  if expect gt 0
     meas tran tq when v(q)=$&half rise=1 td=$&start > /dev/null
     meas tran tqb when v(qb)=$&half fall=1 td=$&start > /dev/null
   else
@@ -78,7 +78,7 @@ while k lt 8
     let worst = delay
   end
   let right = (vq gt half) and (vqb lt half)
-  if expect[k] lt 0
+  if expect lt 0
     let right = (vq lt half) and (vqb gt half)
   end
   if right eq 0
@@ -86,7 +86,7 @@ while k lt 8
   end
   let k = k + 1
 end
-let energy = -1
+let energy = 1
 let from = 1u + period - 10n
 let to = from + 8 * period
 meas tran energy integ i(vdd) from=$&from to=$&to > /dev/null

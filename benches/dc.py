@@ -13,41 +13,10 @@ PERIOD = 3.90625e-6
 WARMUP = 64
 COUNTED = 512
 RAMP = 10e-6
-VCM = 0.55
 
 DECK = """
-.param vcm={vcm} vin={vin} tper={period}
-.options method=gear
-
-* supply ramp through its own impedance
-VSUP VSUPI 0 pwl(0 0 10u {vdd})
-RSUP VSUPI VDD 1
-
-* references and input through their source impedances
-VVCM VCMI 0 {{vcm}}
-RVCM VCMI VCM 100
-VREFP VRPI 0 {{vcm+0.3}}
-RREFP VRPI VREFP 100
-VREFN VRNI 0 {{vcm-0.3}}
-RREFN VRNI VREFN 100
-VVIN VINI 0 {{vcm+vin}}
-RVIN VINI VIN 1k
-
-* 256 kHz clock with 2 ns edges
-VCLK CLKI 0 pulse(0 {vdd} {delay} 2n 2n {{tper/2-2n}} {{tper}})
-RCLK CLKI CLK 100
-
-* trim code 8, test pin held near the op-amp diode's voltage
-RT3 VDD TRIM3 1k
-RT2 TRIM2 0 1k
-RT1 TRIM1 0 1k
-RT0 TRIM0 0 1k
-VTEST TESTI 0 0.4
-RTEST ITEST TESTI 10k
-
-XDUT VDD 0 VIN VCM VREFP VREFN CLK TRIM3 TRIM2 TRIM1 TRIM0 ITEST Q meissa_analog
-CQ Q 0 10f
-
+.include benches/modulator.inc
+VVIN VINI 0 {{vcm+{vin}}}
 .save v(q) v(xdut.lat) v(vdd) i(vsup) i(vtest) v(xdut.x1) v(xdut.x2)
 .tran 20n {tstop} 0 20n
 .control
@@ -71,8 +40,7 @@ def main():
     vin = float(os.environ.get("SIGNOFF_VIN", "0.03"))
     vdd = float(spice.corner_setting("vdd"))
     cycles = WARMUP + COUNTED + 2
-    body = DECK.format(vcm=VCM, vin=vin, period=PERIOD, vdd=vdd, delay=PERIOD / 2,
-                       tstop=cycles * PERIOD)
+    body = DECK.format(vin=vin, tstop=cycles * PERIOD)
     spice.run(body, "dc", composites=("int1", "int2", "meissa_analog"))
     data = measure.read_wrdata(spice.workdir("dc") / "dc.txt")
     time = measure.column(data, "time")

@@ -57,14 +57,17 @@ def netlist():
 
 def expand(path):
     """A cell file with its own .include lines resolved."""
-    text = []
-    for line in pathlib.Path(path).read_text().splitlines(keepends=True):
+    path = pathlib.Path(path)
+    return resolve(path.read_text(), path.parent)
+
+
+def resolve(text, folder):
+    """Deck text with its .include lines replaced by the files, relative to folder."""
+    lines = []
+    for line in text.splitlines(keepends=True):
         match = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?", line, re.IGNORECASE)
-        if match:
-            text.append(expand(pathlib.Path(path).parent / match.group(1)))
-        else:
-            text.append(line)
-    return "".join(text)
+        lines.append(expand(pathlib.Path(folder) / match.group(1)) if match else line)
+    return "".join(lines)
 
 
 def corner_setting(key, default=None):
@@ -97,7 +100,7 @@ def run(body, name, composites=(), corner_name=None, minutes=30):
     path = workdir(name)
     parts = [f"{name}\n", header(corner_name), netlist()]
     parts += [expand(ROOT / "cells" / f"{cell}.spice") for cell in composites]
-    parts.append(body)
+    parts.append(resolve(body, ROOT))
     deck = path / f"{name}.sp"
     deck.write_text("".join(parts) + "\n.end\n")
     try:
