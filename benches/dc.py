@@ -13,12 +13,13 @@ PERIOD = 3.90625e-6
 WARMUP = 64
 COUNTED = 512
 RAMP = 10e-6
+TMAX = 50e-9
 
 DECK = """
 .include benches/modulator.inc
 VVIN VINI 0 {{vcm+{vin}}}
 .save v(q) v(xdut.lat) v(vdd) i(vsup) i(vtest) v(xdut.x1) v(xdut.x2)
-.tran 20n {tstop} 0 20n
+.tran {tmax} {tstop} 0 {tmax}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -40,8 +41,8 @@ def main():
     vin = float(os.environ.get("SIGNOFF_VIN", "0.03"))
     vdd = float(spice.corner_setting("vdd"))
     cycles = WARMUP + COUNTED + 2
-    body = DECK.format(vin=vin, tstop=cycles * PERIOD)
-    spice.run(body, "dc", composites=("int1", "int2", "meissa_analog"))
+    body = DECK.format(vin=vin, tstop=cycles * PERIOD, tmax=TMAX)
+    spice.run(body, "dc", composites=("int1", "int2", "meissa_analog"), minutes=60, gate_current=False)
     data = measure.read_wrdata(spice.workdir("dc") / "dc.txt")
     time = measure.column(data, "time")
 

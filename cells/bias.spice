@@ -2,24 +2,24 @@
 .subckt bias VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 IB1 IB2 ITEST
 
 * beta multiplier, 0.5 uA a branch
-* NMOS unit is w=0.5u l=4u at 23 nA (weak inversion, so the current is close to PTAT)
-XMN1 nbias nbias VSS VSS sg13_lv_nmos w=0.5u l=4u m=22 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* NMOS fingers of w=0.5u l=4u at 23 nA each (weak inversion, so the current is close to PTAT)
+XMN1 nbias nbias VSS VSS sg13_lv_nmos w=11u l=4u ng=22 as=2.17p ad=2.17p ps=20.2u pd=20.2u
 * K = 4, which puts about 42 mV across the resistor at tt
-XMN2 ndrain nbias rsource VSS sg13_lv_nmos w=0.5u l=4u m=88 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN2 ndrain nbias rsource VSS sg13_lv_nmos w=44u l=4u ng=88 as=8.44p ad=8.44p ps=78.2u pd=78.2u
 * cascode keeps XMN2's drain off VDD, whose DIBL would otherwise give 3 % per 100 mV
 XMN2C pbias ncas ndrain VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 85 kOhm (332 squares of rppd) sets 0.5 uA at tt, and its +170 ppm/K takes a little off the PTAT drift
 XR rsource VSS VSS rppd w=0.5u l=18u b=8
-* PMOS unit is w=0.5u l=8u at 45 nA
-XMP3 p3 pbias VDD VDD sg13_lv_pmos w=0.5u l=8u m=11 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* PMOS fingers of w=0.5u l=8u at 45 nA each
+XMP3 p3 pbias VDD VDD sg13_lv_pmos w=5.5u l=8u ng=11 as=1.12p ad=1.12p ps=10.5u pd=10.5u
 XMP3C pbias pcas p3 VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP4 p4 pbias VDD VDD sg13_lv_pmos w=0.5u l=8u m=11 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP4 p4 pbias VDD VDD sg13_lv_pmos w=5.5u l=8u ng=11 as=1.12p ad=1.12p ps=10.5u pd=10.5u
 XMP4C nbias pcas p4 VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PMOS cascode gate
 * a weak diode at 45 nA, so the mirrors keep 0.23 to 0.38 V across them at every corner
 XMCP pcas pcas VDD VDD sg13_lv_pmos w=0.15u l=32u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMCN pcas nbias VSS VSS sg13_lv_nmos w=0.5u l=4u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCN pcas nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u
 
 * NMOS cascode gate
 * The lower diode copies XMN1 and the upper one runs denser than the cascodes, so XMN2
@@ -27,24 +27,24 @@ XMCN pcas nbias VSS VSS sg13_lv_nmos w=0.5u l=4u m=2 as=0.17p ad=0.17p ps=1.68u 
 * Matching those drains keeps the mirror ratio flat over temperature.
 XMCS ncas pbias VDD VDD sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCU ncas ncas nstack VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMCL nstack nstack VSS VSS sg13_lv_nmos w=0.5u l=4u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCL nstack nstack VSS VSS sg13_lv_nmos w=1u l=4u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u
 
 * start-up
-* XMS1 is weak and gated from ncas, so once the bias runs it passes 30 nA at most,
+* XMS1 is a weak, always-on pull-up that passes 30 nA at most,
 * which XMS2 sinks while it holds kick low. XMS3 and XMS4 are at minimum length because
 * this kit's long NMOS leak ten times more when off (3 nA at ff, 85 C).
 XMS1 kick VSS VDD VDD sg13_lv_pmos w=0.15u l=120u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMS2 kick nbias VSS VSS sg13_lv_nmos w=0.5u l=4u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMS2 kick nbias VSS VSS sg13_lv_nmos w=8u l=4u ng=16 as=1.59p ad=1.59p ps=14.9u pd=14.9u
 XMS3 pbias kick VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * the cascode gate has no current of its own until nbias rises, so it is pulled down too
 XMS4 pcas kick VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* trim segments, (14 + code) units of 23 nA
-XMT0 trimsum nbias VSS VSS sg13_lv_nmos w=0.5u l=4u m=14 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMT8 seg8 nbias VSS VSS sg13_lv_nmos w=0.5u l=4u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMT4 seg4 nbias VSS VSS sg13_lv_nmos w=0.5u l=4u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMT2 seg2 nbias VSS VSS sg13_lv_nmos w=0.5u l=4u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMT1 seg1 nbias VSS VSS sg13_lv_nmos w=0.5u l=4u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* trim segments, (14 + code) fingers of 23 nA
+XMT0 trimsum nbias VSS VSS sg13_lv_nmos w=7u l=4u ng=14 as=1.41p ad=1.41p ps=13.1u pd=13.1u
+XMT8 seg8 nbias VSS VSS sg13_lv_nmos w=4u l=4u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u
+XMT4 seg4 nbias VSS VSS sg13_lv_nmos w=2u l=4u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u
+XMT2 seg2 nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u
+XMT1 seg1 nbias VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * The switches sit near VSS, so the bits drive them directly. Minimum size keeps the off
 * leakage to 0.25 nA at ff, 85 C, about 1 % of a unit.
 XMW8 trimsum TRIM3 seg8 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -56,9 +56,9 @@ XMTC mirror ncas trimsum VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u p
 * output mirror, 0.5 uA in at code 8 and 1 uA out of each leg
 XMQ pq mirror VDD VDD sg13_lv_pmos w=5.5u l=8u as=1.87p ad=1.87p ps=11.68u pd=11.68u
 XMQC mirror pcas pq VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Cascoded legs, so IB1 and ITEST agree whatever the pin voltage. The legs are single wide
-* devices, because the kit draws one width error for all copies of an m= device, which
-* would leave IB1 and ITEST 1.1 % apart (one sigma) from width alone.
+* Cascoded legs, so IB1 and ITEST agree whatever the pin voltage. Repeated devices are
+* fingers (ng) rather than m= copies, because the kit draws one width error for all copies
+* of an m= device, which would leave IB1 and ITEST 1.1 % apart (one sigma) from width alone.
 XMO1 po1 mirror VDD VDD sg13_lv_pmos w=11u l=8u as=3.74p ad=3.74p ps=22.68u pd=22.68u
 XMO1C IB1 pcas po1 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMO2 po2 mirror VDD VDD sg13_lv_pmos w=11u l=8u as=3.74p ad=3.74p ps=22.68u pd=22.68u

@@ -20,6 +20,8 @@ class SimulationError(RuntimeError):
     pass
 
 
+
+
 def corners():
     """Corners of the locked limits file, by name."""
     with open(ROOT / "signoff" / "meissa.limits.toml", "rb") as handle:
@@ -91,16 +93,21 @@ def workdir(name):
     return path
 
 
-def run(body, name, composites=(), corner_name=None, minutes=30):
+def run(body, name, composites=(), corner_name=None, minutes=30, gate_current=True):
     """Run one deck made of the header, the leaves, the composites and a body.
 
     Returns the figures printed as 'name = value' and the whole log.  Any error
-    line, a non-zero exit or a time-out raises SimulationError.
+    line, a non-zero exit or a time-out raises SimulationError.  With
+    gate_current=False every kit MOS of the deck has its gate-current model
+    switched off before the body's control block runs.
     """
     path = workdir(name)
     parts = [f"{name}\n", header(corner_name), netlist()]
     parts += [expand(ROOT / "cells" / f"{cell}.spice") for cell in composites]
-    parts.append(resolve(body, ROOT))
+    body = resolve(body, ROOT)
+    if not gate_current:
+        body = without_gate_current(body, "".join(parts) + body)
+    parts.append(body)
     deck = path / f"{name}.sp"
     deck.write_text("".join(parts) + "\n.end\n")
     try:
@@ -114,6 +121,59 @@ def run(body, name, composites=(), corner_name=None, minutes=30):
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({done.returncode}): " + "; ".join(bad[:3]))
     return values(log), log
+
+
+# The kit's PSP gate-current model (swigate) makes ngspice's matrix singular at some
+# switching instants of the whole modulator, and the transient then stops with
+# "timestep too small". The gate currents are picoamperes (15 pA into the input pair's
+# gate at VCM), so the modulator transients run with that model off.
+MOS_CELLS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def mos_devices(text):
+    """ngspice names of every kit MOS that the top level of a deck instantiates, at any depth."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    cells, top, current = {}, [], None
+    for line in lines:
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            current = line.split()[1].lower()
+            cells[current] = []
+        elif word == ".ends":
+            current = None
+        elif word.startswith("x"):
+            (cells[current] if current else top).append(line)
+
+    def walk(instances, prefix):
+        for line in instances:
+            words = [word.lower() for word in line.split() if "=" not in word]
+            instance, cell = words[0], words[-1]
+            if cell in MOS_CELLS:
+                yield f"n.{prefix}{instance}.n{cell}"
+            elif cell in cells:
+                yield from walk(cells[cell], f"{prefix}{instance}.")
+
+    return list(walk(top, ""))
+
+
+def without_gate_current(body, deck):
+    """The body with altermod lines, one per MOS of the deck, at the top of its control block."""
+    devices = mos_devices(deck)
+    if not devices:
+        raise SimulationError("no kit MOS found to switch the gate current off in")
+    lines = body.splitlines(keepends=True)
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            changes = "".join(f"altermod {device} swigate=0\n" for device in devices)
+            return "".join(lines[:index + 1]) + changes + "".join(lines[index + 1:])
+    raise SimulationError("the deck has no .control block for the gate-current change")
 
 
 def values(text):

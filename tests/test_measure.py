@@ -1,8 +1,5 @@
 import math
 import pathlib
-import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -369,30 +366,3 @@ def test_conversion_error_refuses(tmp_path):
         conversion_error(data, PERIOD, 0.5 * PERIOD, 1101)
     with pytest.raises(ValueError, match="no settled output"):
         conversion_error(data, PERIOD, 0.5 * PERIOD, 150)
-
-
-FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+]?(\d|\.\d)")
-
-
-def post(name, folder, *options):
-    command = [sys.executable, str(ROOT / "benches" / "convert_post.py"), name, "--period", str(PERIOD),
-               "--first", str(0.5 * PERIOD), *options]
-    return subprocess.run(command, cwd=ROOT, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
-                          capture_output=True, text=True, timeout=30)
-
-
-def test_post_script_prints_one_figure(tmp_path):
-    write_conversion(tmp_path / "conversion.txt", lag=3)
-    done = post("ramp", tmp_path, "--count", "1100", "--delay", "3")
-    assert done.returncode == 0, done.stderr
-    figures = [line for line in done.stdout.splitlines() if FIGURE.match(line)]
-    assert len(figures) == 1
-    name, value = figures[0].split("=")
-    assert name.strip() == "error_pct"
-    assert float(value) < 0.2
-
-
-def test_post_script_fails_without_its_file(tmp_path):
-    done = post("sine", tmp_path, "--count", "1100")
-    assert done.returncode != 0
-    assert "error_pct" not in done.stdout

@@ -1,0 +1,102 @@
+Design notes
+============
+
+Each failure met while designing the first circuit, with what caused it and what we
+changed. Figures are from the schematic, in the bench named beside them.
+
+Op-amp
+------
+
+Wide single-finger devices
+  M6 was first drawn as one 40 um finger. The ota bench showed Vsg6 = 0.63 V where hand
+  analysis gave 0.45 V. Split into eight 5 um fingers (ng=8) at the same total width, the
+  model gives 0.45 V. The kit's model is characterised for fingers of a few microns, so
+  every wide device in the op-amps is drawn with fingers of 10 um or less.
+
+Cgs6 moves the load pole
+  With Rc = (1 + CL/Cc)/gm6 exactly, the ota bench showed far less phase margin than the
+  cancellation promises. Cgs6 is about 0.4 Cc, and with it the zero that cancels the load pole needs
+  Rc·gm6 = 1 + CL/Cc + C1/Cc + C1·CL/Cc², close to 10 rather than 6.7 for int1's load.
+  M9 was widened until Rc·gm6 sits near 14, and the bench prints Rc·gm6/(1 + CL/Cc)
+  (2.2 to 3.2 over the corners) beside the phase margin, which is 70 to 90 degrees.
+
+Mirror pole
+  A mirror of 34 um² per device, sized for flicker noise, puts its pole near 0.4 MHz and
+  halves the unity-gain frequency (the design review's R3). The mirror is 4u/3u (12 um²), which puts its pole near
+  10 MHz, and the input pair carries the flicker budget with 40 um² per device. The
+  noise row on the model will show whether the mirror needs more area.
+
+Failed operating point
+  An early version of the ota bench reported a phase margin from an AC run about a
+  railed output. ngspice had failed the operating point, fallen back to a transient one
+  and said nothing. The bench now refuses an operating point whose output is more than
+  20 mV from VCM or whose gm6 is below 20 uS.
+
+Loop break
+  Breaking the loop with a large inductor and capacitor gave a wrong phase at the low end
+  of the sweep. The bench now closes the follower and
+  injects the AC signal as a voltage in series with the inverting input's gate, which
+  draws no current, so -v(out)/v(inn) is the open-loop gain at the true operating point.
+  The summing-node resistor is 1 TOhm and the sweep starts at 100 Hz so that the load
+  network adds no phase of its own.
+
+Bias
+----
+
+Supply sensitivity
+  The plain beta multiplier moved 3 % per 100 mV of VDD through the drain voltage of
+  its K = 4 device. Cascodes on both mirrors hold the drains, and the trim segments and
+  output legs work at the diode's drain voltage plus about 50 mV.
+
+Dead state at ff
+  The start-up pull-up XMS1 had its gate on the NMOS cascode bias. At ff, 1.32 V, -20 C
+  the ota bench found an operating point with the whole bias off, because that gate has
+  no defined voltage at zero current. XMS1's gate now goes to VSS. It is 120 um long and
+  passes at most 30 nA, which XMS2 sinks once the core runs. The startup bench settles
+  within 0.9 to 2.2 us at the four corners.
+
+Partial start-up
+  The first start-up pulled only the main PMOS gate. The PMOS cascode gate has no current
+  of its own until nbias rises, so the bias could stop part way. XMS4 pulls it down too.
+
+Drift from the mirror drains
+  The trim segments and output mirror first worked at other drain voltages than the
+  diode they copy, so the mirror ratio moved with temperature. A second diode stack
+  (XMCU, XMCL) now sets the NMOS cascode gate so that those drains sit at the diode's
+  drain voltage plus about 50 mV.
+
+Leakage of long NMOS
+  The kit's long-channel NMOS leaks about ten times more than a minimum-length one when
+  off (3 nA at ff, 85 C). The start-up pull-downs and trim switches are minimum length.
+
+Copies of one device
+  The kit draws one width error for all m= copies of a device, which overstated the
+  mismatch between IB1 and ITEST (1.1 % for one sigma from width alone). The repeated
+  devices are fingers (ng) of one instance. With this change the trim bench's mismatch
+  run gives errors of 0.5 to 3.6 % after trim (ten samples, limit 5 %).
+
+Comparator and clock
+--------------------
+
+Hysteresis from the SR latch
+  The NAND latch loads OUTP and OUTN differently in its two states, which acted on the
+  StrongARM as hysteresis larger than 1 mV. An inverter pair buffers each StrongARM output, and the bench now gives no wrong
+  decision at any corner.
+
+Kickback
+  The latch's kick lands on x2 through a high source impedance and on VCM through a low
+  one, which turned a common-mode kick into a differential error.
+  Each input has its own 50 kOhm rppd and 0.5 pF MIM filter, so the kick stays common.
+
+Gap measured from the delayed phase
+  The non-overlap gap is measured from a delayed phase falling to the other phase rising.
+  The NOR loop takes each phase's release from the other's delayed complement (after
+  P1DB and P2DB), and the clkgen bench prints both gaps and both lags at every corner:
+  gaps of 6.9 to 13.9 ns and lags of 3.4 to 6.4 ns.
+
+Benches
+-------
+
+Comparisons in ngspice control blocks
+  ``let a = b > c`` writes to a file named ``c`` in ngspice, because ``>`` is a
+  redirection there. The control blocks use ``gt``, ``lt``, ``ge`` and ``le``.

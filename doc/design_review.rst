@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation against the
+specification, and each fault found was shown with a failing case. A second reading of
+the plan added the case R9. This table keeps each finding with the fix that was taken
+and the test or run that now covers it. Severity is as the review graded it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ss, 1.08 V, -20 C: the branch that biases the nulling resistor M9 must put M9's
+       gate near 0 V, so M9 starves, Rc grows several-fold and the phase margin
+       collapses.
+     - blocker
+     - M6 in weak inversion (0.1 uA per square) for a low Vsg6. The replica XM11 runs at
+       half of M6's current density (k < 1) in its own well tied to its source. The rule
+       VDD >= Vsg6 + Vsg9 + Vds(sink) + 50 mV is printed by the bench as the sink's spare
+       Vds.
+     - ota and ota2 benches at every corner (rows ota_headroom, ota2_headroom, ota_pm,
+       ota2_pm). Run at ss_1p08V_m20C: 83 mV of margin for both op-amps, phase margin
+       89.8 degrees (ota).
+   * - R2
+     - int1 in phi2: Cc = 0.4 pF sat on the 0.22 CL bound, and taking CL as Ci1 (8 pF)
+       in M9's ratio would set Rc 3.8 times too high.
+     - major
+     - CL is the phi2 load of each integrator, simulated as the bench's load network
+       (1.68 pF for int1 at tt). Cc = 0.35 pF. ota2 has its own M9 ratio.
+     - ota and ota2 benches print load_pf, cc_over_cl and rc_ratio at every corner.
+   * - R3
+     - Every corner: a mirror sized for flicker noise puts a pole near 0.4 MHz and halves
+       the unity-gain frequency.
+     - major
+     - Mirror of 12 um² (pole near 10 MHz). gm1 is sized from the simulated response.
+     - ota_ugf and ota_pm rows from the AC response with the doublet. The dc bench
+       (modulator_dc) shows any slow settling tail.
+   * - R4
+     - The CI time budget: 17 dc runs and two 1100-cycle runs, and ngspice's default
+       maximum step.
+     - major
+     - Every modulator deck and the dc bench give TMAX explicitly. The 576-cycle run time
+       is measured and kept in the README beside the whole CI time.
+     - README run-time table. The measured dc run is far above the 4-minute plan, which
+       stays open in signoff/pending.
+   * - R5
+     - ff, 1.32 V, -20 C: a 3 ns gap and 4 ns lag both inside the old bounds still let
+       phi1d overlap phi2, so bottom-plate sampling is lost.
+     - minor
+     - The gap is measured from the delayed phase falling to the other phase rising, and
+       the NOR loop takes each phase's release after the other's delayed complement.
+     - clkgen bench at every corner (rows clock_gap, clock_gap_max, clock_lag), and at six
+       crossings outside CI (doc/crossings.rst).
+   * - R6
+     - Crossing ff transistors with wcs resistors: the untrimmed current is about 0.79 of
+       target and needs a code beyond the range.
+     - minor
+     - Trim gain (14 + code)/22, LSB 4.5 %, code 8 nominal.
+     - trim bench at every corner prints the code. At ff_wcs_1p32V_m20C outside CI the
+       code is 12 and the error 1.76 %.
+   * - R7
+     - ITEST read at 0 V while IB1 sits near 0.5 V, so the output legs' lambda writes a
+       2 to 4.5 % error into the code.
+     - minor
+     - The tester holds ITEST at the op-amp diode's voltage, the output legs are
+       cascoded, and bias_trim is judged on IB1.
+     - trim bench prints itest_ua and ib1_ua (rows bias_trim, bias_trim_mismatch).
+   * - R8
+     - The op-amp noise formula lacked the factor 4/3, so the noise budget at 85 C was
+       low by about 1 uV.
+     - minor
+     - The formula with 4/3 goes into the model.
+     - Rows noise and sndr on the model. The model is not built yet, so both stand in
+       signoff/pending.
+   * - R9
+     - No bench measured the clock gap and lag, so at ff, 1.32 V, -20 C a lag that
+       shrinks to zero would lose bottom-plate sampling unseen, and clkgen, comparator,
+       tgate and dacsel had no short bench at the crossings.
+     - minor
+     - Short decks for the four blocks with their real loads. The clkgen deck prints the
+       smallest gap, the largest gap and the smallest lag, and the rows hold them to the
+       plan's limits.
+     - clkgen, comparator, tgate and dacsel benches at every corner, and at the six
+       crossings outside CI (doc/crossings.rst).
