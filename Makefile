@@ -1,10 +1,11 @@
 # meissa: the typical-corner conversions, and everything that CI runs
 
 CONFIG := signoff/meissa.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_25C
 PYTHON ?= python3
 
-.PHONY: all convert test unit signoff pending crossings plots clean
+.PHONY: all convert test unit signoff pending crossings clean
 
 all: convert
 
@@ -14,13 +15,13 @@ convert:
 	signoff sim $(CONFIG) sine --corner $(TYPICAL)
 
 # what CI runs
-test: unit signoff pending
+test: unit pending signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pending:
 	@echo "== signoff/pending"
@@ -29,10 +30,6 @@ pending:
 # short benches at the crossings of process, passives, supply and temperature (outside CI)
 crossings:
 	$(PYTHON) benches/crossings.py
-
-# datasheet curves from the last convert run
-plots:
-	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

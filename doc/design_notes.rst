@@ -97,6 +97,23 @@ Gap measured from the delayed phase
 Benches
 -------
 
+Whole-modulator transient stopping early
+  The first modulator runs stopped after 6 us to 1.1 ms with "timestep too small,
+  trouble with node vdd", at instants tied to clock edges. Changing the integration
+  method, the tolerances, the maximum step (2 to 100 ns), the solver and the supply's
+  series resistance and decoupling only moved the stop. The stop instants repeated
+  across inputs and settings, which pointed at a device rather than at the step
+  control. With KLU, ngspice named the matrix singular at internal nodes of single
+  devices (first a PSP noise node, then LAT once the kit's induced-gate-noise switch was
+  off in a copy of the models). Switching the PSP gate-current model off (swigate = 0)
+  in a copy of the models let all six settings that had failed run 300 us without a stop.
+  The gate currents are small: 8.5 pA (source side) and 7.0 pA (drain side) for the
+  4u/10u input device at Vgs = 0.35 V, against 154 nA of full-scale signal current into
+  int1's summing node. The modulator benches (dc, ramp and sine) therefore leave the kit
+  untouched and switch that model off in every MOS of the deck with ``altermod`` before
+  the run (``without_gate_current`` in ``meissa/spice.py``). Every other bench keeps the
+  gate currents. This is why ramp and sine are command benches and not plain decks.
+
 Comparisons in ngspice control blocks
   ``let a = b > c`` writes to a file named ``c`` in ngspice, because ``>`` is a
   redirection there. The control blocks use ``gt``, ``lt``, ``ge`` and ``le``.
