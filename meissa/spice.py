@@ -20,8 +20,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-
-
 def corners():
     """Corners of the locked limits file, by name."""
     with open(ROOT / "signoff" / "meissa.limits.toml", "rb") as handle:
