@@ -103,7 +103,8 @@ simulations sharing the cores.
 | dc, 64 + 512 cycles, one core | 10 to 11 min at ss, 13 to 14 min at tt, 15 to 17 min at ff | 4 min |
 | ramp, 64 + 512 cycles, one core | 13 min | |
 | sine, 64 + 1024 cycles, one core | 25 min | |
-| `signoff run signoff/meissa.toml`, whole | 52 min wall, 271 CPU-minutes | 30 min |
+| `signoff run signoff/meissa.toml`, whole | 52 min wall, 271 CPU-minutes | |
+| `.ci/run` on a clean clone (unit tests, whole signoff run, fault) | 62 min wall | 30 min |
 
 Both the dc run and the whole of CI miss the plan's budgets, which stays open in
 signoff/pending. Most of the time is the evaluation of the PSP models (about 0.8 ms per
