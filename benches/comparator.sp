@@ -1,100 +1,79 @@
-comparator decision time and sign at +-1 mV about VCM
+comparator decisions as in the loop, clocked by clkgen and loaded by dacsel
 .include cells/comparator.spice
+.include cells/clkgen.spice
+.include cells/dacsel.spice
+.include cells/tgate.spice
 
 .param vcm=0.55
 .param period=3.90625u
-.param high=1.9u
 
+* the comparator has its own supply, so its power is read alone
 vdd vdd 0 {vdd}
+vcmp vddc 0 {vdd}
+vcm vcm_src 0 {vcm}
+rcm vcm_src vcm 100
+vrefp refp_src 0 {vcm+0.3}
+rrefp refp_src refp 100
+vrefn refn_src 0 {vcm-0.3}
+rrefn refn_src refn 100
 
-* LAT as clkgen delivers it, high through phi1
-vlat lat_src 0 pulse(0 {vdd} 1u 2n 2n {high} {period})
-rlat lat_src lat 100
+vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n {period/2-2n} {period})
+rclk clk_src clk 100
+xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db lat clkgen
 
-* x2 as the holding second integrator drives it, about 10k (1/gm of its output stage) and 0.5 pF.
-* One warm-up decision, then alternating signs so that every decision flips the latch.
-vinp inp_src 0 pwl(0 {vcm-0.2}
-+ {1u+1*period-1u} {vcm-0.2} {1u+1*period-0.9u} {vcm+1m}
-+ {1u+2*period-1u} {vcm+1m} {1u+2*period-0.9u} {vcm-1m}
-+ {1u+3*period-1u} {vcm-1m} {1u+3*period-0.9u} {vcm+1m}
-+ {1u+4*period-1u} {vcm+1m} {1u+4*period-0.9u} {vcm-1m}
-+ {1u+5*period-1u} {vcm-1m} {1u+5*period-0.9u} {vcm+0.2}
-+ {1u+6*period-1u} {vcm+0.2} {1u+6*period-0.9u} {vcm-0.2}
-+ {1u+7*period-1u} {vcm-0.2} {1u+7*period-0.9u} {vcm+1m}
-+ {1u+8*period-1u} {vcm+1m} {1u+8*period-0.9u} {vcm-1m})
+* x2 as the second integrator drives it, about 10k and 0.5 pF, changing in the middle of phi2.
+* One warm-up decision, four of +-1 mV that each flip the latch, then steps between +-300 mV
+* and +-20 mV in every order (x2 from 0.25 to 0.85 V).
+vinp inp_src 0 pwl(0 {vcm-200m}
++ {1u+0.75*period} {vcm-200m} {1u+0.75*period+10n} {vcm+1m}
++ {1u+1.75*period} {vcm+1m} {1u+1.75*period+10n} {vcm-1m}
++ {1u+2.75*period} {vcm-1m} {1u+2.75*period+10n} {vcm+1m}
++ {1u+3.75*period} {vcm+1m} {1u+3.75*period+10n} {vcm-1m}
++ {1u+4.75*period} {vcm-1m} {1u+4.75*period+10n} {vcm+300m}
++ {1u+5.75*period} {vcm+300m} {1u+5.75*period+10n} {vcm-300m}
++ {1u+6.75*period} {vcm-300m} {1u+6.75*period+10n} {vcm+300m}
++ {1u+7.75*period} {vcm+300m} {1u+7.75*period+10n} {vcm+20m}
++ {1u+8.75*period} {vcm+20m} {1u+8.75*period+10n} {vcm+300m}
++ {1u+9.75*period} {vcm+300m} {1u+9.75*period+10n} {vcm-20m}
++ {1u+10.75*period} {vcm-20m} {1u+10.75*period+10n} {vcm-300m}
++ {1u+11.75*period} {vcm-300m} {1u+11.75*period+10n} {vcm+20m}
++ {1u+12.75*period} {vcm+20m} {1u+12.75*period+10n} {vcm-300m}
++ {1u+13.75*period} {vcm-300m} {1u+13.75*period+10n} {vcm-20m}
++ {1u+14.75*period} {vcm-20m} {1u+14.75*period+10n} {vcm+20m}
++ {1u+15.75*period} {vcm+20m} {1u+15.75*period+10n} {vcm-20m}
++ {1u+16.75*period} {vcm-20m} {1u+16.75*period+10n} {vcm+300m})
 rinp inp_src inp 10k
 xcinp inp 0 cap_cmim w=18u l=18u
 
-* VCM through its own source resistance
-vinn inn_src 0 {vcm}
-rinn inn_src inn 100
-xcw1 inn 0 cparasitic c=20f
+xdut vddc 0 inp vcm lat q qb comparator
 
-xdut vdd 0 inp inn lat q qb comparator
+* next stage: dacsel and its four reference switches onto Cs1 and Cd2
+xsel vdd 0 q qb p2d p2db rp1 rp1b rn1 rn1b rp2 rp2b rn2 rn2b dacsel
+xsp1 refp dac1 rp1 rp1b vdd 0 tgate
+xsn1 refn dac1 rn1 rn1b vdd 0 tgate
+xsp2 refp dac2 rp2 rp2b vdd 0 tgate
+xsn2 refn dac2 rn2 rn2b vdd 0 tgate
+xc1 dac1 0 cap_cmim w=36u l=36u
+xc2 dac2 0 cap_cmim w=13u l=13u
+xw1 q 0 cparasitic c=10f
+xw2 qb 0 cparasitic c=10f
+xw3 lat 0 cparasitic c=10f
 
-* next stage: dacsel's gate inputs and the wire to it
-xcw2 q 0 cparasitic c=10f
-xcw3 qb 0 cparasitic c=10f
-
+* the modulator benches' settings (meissa/modulator.py)
 .options method=gear reltol=1e-4
-.save v(vdd) v(lat) v(q) v(qb) i(vdd)
+.save v(vddc) v(lat) v(q) v(qb) v(inp) v(vcm) i(vcmp)
 
 .control
-tran 0.1n 36u 0 1n
-let supply = v(vdd)[0]
-let half = supply / 2
-let period = 3.90625u
-let worst = 0
-let wrong = 0
-let k = 0
-while k lt 8
-  let expect = 1 - 2 * (k - 2 * floor(k / 2))
-  let start = 1u + (k + 1) * period - 10n
-  let sample = start + 3.5u
-  let tlat = -1
-  let tq = -1
-  let tqb = -1
-  let vq = -1
-  let vqb = -1
-  meas tran tlat when v(lat)=$&half rise=1 td=$&start > /dev/null
-  if expect gt 0
-    meas tran tq when v(q)=$&half rise=1 td=$&start > /dev/null
-    meas tran tqb when v(qb)=$&half fall=1 td=$&start > /dev/null
-  else
-    meas tran tq when v(q)=$&half fall=1 td=$&start > /dev/null
-    meas tran tqb when v(qb)=$&half rise=1 td=$&start > /dev/null
-  end
-  meas tran vq find v(q) at=$&sample > /dev/null
-  meas tran vqb find v(qb) at=$&sample > /dev/null
-  let settle = tq
-  if tqb gt tq
-    let settle = tqb
-  end
-  let delay = settle - tlat
-  if tlat lt 0 or tq lt 0 or tqb lt 0 or delay gt 1u
-    let delay = 1u
-  end
-  if delay gt worst
-    let worst = delay
-  end
-  let right = (vq gt half) and (vqb lt half)
-  if expect lt 0
-    let right = (vq lt half) and (vqb gt half)
-  end
-  if right eq 0
-    let wrong = wrong + 1
-  end
-  let k = k + 1
-end
+tran 1n 71.5125u 0 50n
+set wr_singlescale
+set wr_vecnames
+wrdata comparator.txt v(lat) v(q) v(qb) v(inp) v(vcm)
+let supply = v(vddc)[0]
+let from = 1u + 3.90625u - 10n
+let to = from + 16 * 3.90625u
 let energy = 1
-let from = 1u + period - 10n
-let to = from + 8 * period
-meas tran energy integ i(vdd) from=$&from to=$&to > /dev/null
-let decision_ns = worst * 1e9
-let wrong_decisions = wrong
+meas tran energy integ i(vcmp) from=$&from to=$&to > /dev/null
 let power_uw = -energy * supply / (to - from) * 1e6
-echo "decision_ns = $&decision_ns"
-echo "wrong_decisions = $&wrong_decisions"
 echo "power_uw = $&power_uw"
 .endc
 .end

@@ -277,3 +277,134 @@ def conversion_error(data, period, first, count, delay=0, ratio=64, full_scale=F
     error = worst_deviation_pct(bits, ideal, ratio, delay)
     outputs = sinc3_decimate(bits[delay:], ratio).size
     return {"error_pct": error, "bits": bits.size, "outputs": outputs, "density": density(bits), "vdd": vdd}
+
+
+# loop health
+
+DECISION_WINDOW = 20e-9
+X2_BEFORE = 30e-9
+Q_AFTER = 100e-9
+CLEAR_MARGIN = 0.02
+
+
+def crossings(times, values, level, direction=0):
+    """Instants where a waveform crosses level, linearly interpolated.
+
+    direction +1 keeps rising crossings, -1 falling ones, 0 both.
+    """
+    times = finite_vector(times, "times")
+    values = finite_vector(values, "values")
+    if times.size != values.size:
+        raise ValueError(f"times ({times.size}) and values ({values.size}) differ in length")
+    above = values >= level
+    rising = ~above[:-1] & above[1:]
+    falling = above[:-1] & ~above[1:]
+    keep = {1: rising, -1: falling, 0: rising | falling}[direction]
+    index = np.flatnonzero(keep)
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def unexpected_changes(times, q, edges, start, stop, level):
+    """Changes of Q through level between start and stop that fall outside the 20 ns after an edge."""
+    changes = crossings(times, q, level)
+    changes = changes[(changes >= start) & (changes <= stop)]
+    after = changes[:, None] - np.asarray(edges)[None, :]
+    return int(np.sum(~np.any((after >= 0) & (after <= DECISION_WINDOW), axis=1)))
+
+
+def wrong_signs(times, q, difference, edges, level, margin):
+    """Decisions at edges whose Q, 100 ns later, differs from the sign of difference 30 ns before.
+
+    Only decisions where |difference| exceeds margin are judged.
+    """
+    before = sample_at(times, difference, np.asarray(edges) - X2_BEFORE)
+    decided = sample_at(times, q, np.asarray(edges) + Q_AFTER) > level
+    return int(np.sum((np.abs(before) > margin) & (decided != (before > 0))))
+
+
+def decision_delays(times, q, qb, edges, level, limit=1e-6):
+    """Time from each edge to the later of Q's and QB's crossings of level, for edges where Q changed.
+
+    A change that is not complete within limit counts as limit.
+    """
+    times = finite_vector(times, "times")
+    edges = np.asarray(edges)
+    before = sample_at(times, q, edges - X2_BEFORE) > level
+    after = sample_at(times, q, np.minimum(edges + limit, times[-1])) > level
+    delays = []
+    for edge in edges[before != after]:
+        ends = []
+        for wave in (q, qb):
+            found = crossings(times, wave, level)
+            found = found[(found >= edge) & (found <= edge + limit)]
+            ends.append(found[0] - edge if found.size else limit)
+        delays.append(max(ends))
+    return np.array(delays)
+
+
+def loop_health(data, vdd, first, count):
+    """Figures that show whether a modulator run's loop works, over count decisions.
+
+    data is read_wrdata's result holding time, v(q), the comparator clock lat,
+    x1, x2 and v(vcm) (names as column() finds them).  The decisions counted
+    are the LAT rises first .. first + count - 1.  Returns
+
+    - x1_swing_v, x2_swing_v: the largest |x - vcm| between the first counted
+      LAT rise and the one after the last;
+    - q_flips: changes of Q in that span that do not fall within 20 ns after a
+      LAT rise;
+    - wrong_decisions: decisions whose Q, 100 ns after LAT rises, differs from
+      the sign of x2 - vcm 30 ns before, where that exceeds 20 mV.
+    """
+    vdd = positive(vdd, "vdd")
+    first = whole(first, "first", 1)
+    count = whole(count, "count", 1)
+    times = column(data, "time")
+    edges = crossings(times, column(data, "lat"), vdd / 2, +1)
+    if edges.size < first + count + 1:
+        raise ValueError(f"{edges.size} comparator clocks, {first + count + 1} needed")
+    counted = edges[first:first + count]
+    start, stop = counted[0], edges[first + count]
+
+    span = (times >= start) & (times <= stop)
+    vcm = column(data, "vcm")
+    swings = {name: float(np.max(np.abs(column(data, name)[span] - vcm[span]))) for name in ("x1", "x2")}
+    q = column(data, "q")
+    return {"x1_swing_v": swings["x1"], "x2_swing_v": swings["x2"],
+            "q_flips": unexpected_changes(times, q, edges, start, stop, vdd / 2),
+            "wrong_decisions": wrong_signs(times, q, column(data, "x2") - vcm, counted, vdd / 2, CLEAR_MARGIN)}
+
+
+def integrator_steps(data, vdd, first, count, settle=50e-9):
+    """Per-cycle steps of x1 and x2 fitted to the loop's difference equations.
+
+    x1, x2 and Q are read settle before each LAT rise first .. first + count.
+    With s = +1 for a decision of 1 and -1 for 0, the steps over each cycle are
+    fitted as dx1 = c0 + c1 s and dx2 = d0 + d1 x1 + d2 s (x1 about vcm, as
+    int2 samples it), by least squares.  Returns the coefficients in volts (d1
+    as a ratio) and the rms residual of each fit.
+    """
+    vdd = positive(vdd, "vdd")
+    first = whole(first, "first", 1)
+    count = whole(count, "count", 4)
+    times = column(data, "time")
+    edges = crossings(times, column(data, "lat"), vdd / 2, +1)
+    if edges.size < first + count + 2:
+        raise ValueError(f"{edges.size} comparator clocks, {first + count + 2} needed")
+    reads = edges[first:first + count + 2] - settle
+    vcm = column(data, "vcm")
+    x1 = sample_at(times, column(data, "x1") - vcm, reads)
+    x2 = sample_at(times, column(data, "x2") - vcm, reads)
+    sign = np.where(bits_from_levels(sample_at(times, column(data, "q"), reads[1:]), vdd) > 0, 1.0, -1.0)
+    sign = sign[:count]
+
+    ones = np.ones(count)
+    first_fit, first_residual = np.linalg.lstsq(np.column_stack([ones, sign]), np.diff(x1)[:count], rcond=None)[:2]
+    second_fit, second_residual = np.linalg.lstsq(np.column_stack([ones, x1[:count], sign]), np.diff(x2)[:count],
+                                                  rcond=None)[:2]
+    rms = [float(np.sqrt(residual[0] / count)) if residual.size else 0.0
+           for residual in (first_residual, second_residual)]
+    return {"x1_offset_v": float(first_fit[0]), "x1_bit_v": float(first_fit[1]),
+            "x2_offset_v": float(second_fit[0]), "x2_x1_gain": float(second_fit[1]),
+            "x2_bit_v": float(second_fit[2]), "x1_residual_v": rms[0], "x2_residual_v": rms[1]}

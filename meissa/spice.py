@@ -91,7 +91,7 @@ def workdir(name):
     return path
 
 
-def run(body, name, composites=(), corner_name=None, minutes=30, gate_current=True):
+def run(body, name, composites=(), corner_name=None, minutes=30, gate_current=True, switches=None):
     """Run one deck made of the header, the leaves, the composites and a body.
 
     Returns the figures printed as 'name = value' and the whole log.  Any error
@@ -104,7 +104,7 @@ def run(body, name, composites=(), corner_name=None, minutes=30, gate_current=Tr
     parts += [expand(ROOT / "cells" / f"{cell}.spice") for cell in composites]
     body = resolve(body, ROOT)
     if not gate_current:
-        body = without_gate_current(body, "".join(parts) + body)
+        body = without_gate_current(body, "".join(parts) + body, switches)
     parts.append(body)
     deck = path / f"{name}.sp"
     deck.write_text("".join(parts) + "\n.end\n")
@@ -126,6 +126,7 @@ def run(body, name, composites=(), corner_name=None, minutes=30, gate_current=Tr
 # "timestep too small". The gate currents are picoamperes (15 pA into the input pair's
 # gate at VCM), so the modulator transients run with that model off.
 MOS_CELLS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SWITCHES_OFF = {"swigate": 0}
 
 
 def mos_devices(text):
@@ -161,15 +162,19 @@ def mos_devices(text):
     return list(walk(top, ""))
 
 
-def without_gate_current(body, deck):
-    """The body with altermod lines, one per MOS of the deck, at the top of its control block."""
+def without_gate_current(body, deck, switches=None):
+    """The body with altermod lines, one per MOS of the deck, at the top of its control block.
+
+    switches are the PSP model switches to set, SWITCHES_OFF unless given.
+    """
     devices = mos_devices(deck)
     if not devices:
         raise SimulationError("no kit MOS found to switch the gate current off in")
     lines = body.splitlines(keepends=True)
     for index, line in enumerate(lines):
         if line.strip().lower() == ".control":
-            changes = "".join(f"altermod {device} swigate=0\n" for device in devices)
+            settings = " ".join(f"{name}={value}" for name, value in (switches or SWITCHES_OFF).items())
+            changes = "".join(f"altermod {device} {settings}\n" for device in devices)
             return "".join(lines[:index + 1]) + changes + "".join(lines[index + 1:])
     raise SimulationError("the deck has no .control block for the gate-current change")
 
