@@ -66,14 +66,4 @@ XMO2C IB2 pcas po2 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMO3 po3 mirror VDD VDD sg13_lv_pmos w=11u l=8u as=3.74p ad=3.74p ps=22.68u pd=22.68u
 XMO3C ITEST pcas po3 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wiring
-XW1 pbias VSS cparasitic c=5f
-XW2 nbias VSS cparasitic c=8f
-XW3 pcas VSS cparasitic c=6f
-XW4 ncas VSS cparasitic c=4f
-XW5 mirror VSS cparasitic c=5f
-XW6 trimsum VSS cparasitic c=3f
-XW7 kick VSS cparasitic c=1f
-XW8 ndrain VSS cparasitic c=1f
-XW9 rsource VSS cparasitic c=2f
 .ends bias

@@ -5,5 +5,4 @@
 .subckt core VDD VSS INP INN OUT TRIM3 TRIM2 TRIM1 TRIM0 IB2 ITEST
 XBIAS VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 IB1 IB2 ITEST bias
 XOTA VDD VSS INP INN OUT IB1 ota
-XW1 IB1 VSS cparasitic c=5f
 .ends core

@@ -36,10 +36,4 @@ XM9 N1 G9 NC N1 sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68
 * 0.35 pF, below 0.22 CL for the 1.8 to 2 pF integrating-phase load
 XCC OUT NC cap_cmim w=15.2u l=15.2u
 
-* wiring
-XW1 N1 VSS cparasitic c=3f
-XW2 OUT VSS cparasitic c=5f
-XW3 D1 VSS cparasitic c=2f
-XW4 TAIL VSS cparasitic c=2f
-XW5 G9 VSS cparasitic c=2f
 .ends ota
