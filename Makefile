@@ -4,8 +4,10 @@ CONFIG := signoff/meissa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_25C
 PYTHON ?= python3
+LAYOUT := build/layout/core.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all convert test unit signoff pending crossings clean
+.PHONY: all convert test unit signoff pending crossings layout clean
 
 all: convert
 
@@ -20,12 +22,21 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# core drawn from the kit's device generators; Magic is fed no console input, so a
+# script error ends the run without a GDS
+layout:
+	rm -f $(LAYOUT)
+	mkdir -p $(dir $(LAYOUT))
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	test -s $(LAYOUT)
+	$(PYTHON) layout/extblock.py $(LAYOUT)
 
 # short benches at the crossings of process, passives, supply and temperature (outside CI)
 crossings:
