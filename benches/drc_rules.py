@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 
@@ -67,6 +68,18 @@ def load(path, top):
     return layout, layout.cell(top)
 
 
+def check_netlist(top):
+    """Under signoff, the extracted netlist must hold the cell that the GDS is measured for."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        return
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path}: no such netlist")
+    if not re.search(rf"^\s*\.subckt\s+{re.escape(top)}\s", path.read_text(), re.IGNORECASE | re.MULTILINE):
+        raise RuleError(f"{path}: no subcircuit {top}")
+
+
 class Shapes:
     """Flat, merged regions of one cell, by layer name."""
 
@@ -126,6 +139,7 @@ def wide_spaces(shapes):
 
 
 def report(path, top):
+    check_netlist(top)
     layout, cell = load(path, top)
     shapes = Shapes(layout, cell, layer_numbers())
     n_plus, ties, far = lu_b(shapes)

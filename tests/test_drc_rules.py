@@ -124,6 +124,16 @@ def test_missing_top_cell_fails(tmp_path):
     assert drc_rules.main([str(path), "core"]) != 0
 
 
+def test_netlist_without_the_cell_fails(tmp_path, monkeypatch):
+    path = write(tmp_path / "core.gds", tie(0, 0))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other A B\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert drc_rules.main([str(path), "core"]) != 0
+    netlist.write_text(".subckt core VDD VSS\n.ends\n")
+    assert drc_rules.main([str(path), "core"]) == 0
+
+
 def test_command_exit_status(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "drc_rules.py"), str(tmp_path / "none.gds"),
                              "core"], capture_output=True, text=True)
