@@ -42,7 +42,7 @@ Rows                    Devices
 20                      the Miller capacitor XCC
 ======================  ==========================================================
 
-The bounding box is 161.7 um by 220.4 um (35,644 um2, the figure ``core.area_um2`` of
+The bounding box is about 160 um by 222 um (35,644 um2, the figure ``core.area_um2`` of
 sign-off). Much of it is empty beside the short rows, and the channels take more height
 than the devices, because this first layout favours a regular, checkable structure over
 density.
@@ -57,9 +57,9 @@ keeps the replica at the centroid of the device it copies, because the nulling r
 only tracks M6 as far as the two share their threshold voltage.
 
 The beta multiplier's NMOS and the trim segments are one array of 0.5 um by 4 um fingers.
-The script spreads each device's fingers evenly along the array (XMT1's one finger sits at
-its centre) and folds the array into rows of 24 that alternate in direction, with a dummy at
-both ends of each row. The trimmed ratio is a ratio of finger counts, so it depends on the
+The script spreads each device's fingers evenly along one sequence of units (XMT1's one
+finger falls in its middle) and folds the sequence into rows of 24 that alternate in
+direction, with a dummy at both ends of each row. The trimmed ratio is a ratio of finger counts, so it depends on the
 units matching across the array, not on any one device's shape. XMQ and the three output
 legs XMO1 to XMO3 are 5.5 um fingers in one row, arranged symmetrically about XMQ, and the
 11-finger devices XMP3 and XMP4 alternate across two rows.
