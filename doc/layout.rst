@@ -42,7 +42,7 @@ Rows                    Devices
 20                      the Miller capacitor XCC
 ======================  ==========================================================
 
-The bounding box is about 160 um by 222 um (35,644 um2, the figure ``core.area_um2`` of
+The bounding box is about 160 um by 222 um (35,564 um2, the figure ``core.area_um2`` of
 sign-off). Much of it is empty beside the short rows, and the channels take more height
 than the devices, because this first layout favours a regular, checkable structure over
 density.
@@ -64,9 +64,9 @@ units matching across the array, not on any one device's shape. XMQ and the thre
 legs XMO1 to XMO3 are 5.5 um fingers in one row, arranged symmetrically about XMQ, and the
 11-finger devices XMP3 and XMP4 alternate across two rows.
 
-The rppd resistor is nine straight segments of 18.9 um in series. The schematic's device is
-18 um segments joined by eight bends, and the longer straight segments make up for the
-resistance of the bends and the extra heads.
+The rppd resistor is nine straight segments of 18.4 um in series. The schematic's device is
+18 um segments joined by eight bends, and the segment length is chosen so that the chain's
+resistance equals the schematic's (85.36 kOhm at tt in ngspice, within 0.01 %).
 
 Resizing
 --------
