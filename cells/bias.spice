@@ -10,24 +10,33 @@ XMN2 ndrain nbias rsource VSS sg13_lv_nmos w=44u l=4u ng=88 as=8.44p ad=8.44p ps
 XMN2C pbias ncas ndrain VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 85 kOhm (332 squares of rppd) sets 0.5 uA at tt, and its +170 ppm/K takes a little off the PTAT drift
 XR rsource VSS VSS rppd w=0.5u l=18u b=8
-* PMOS fingers of w=0.5u l=8u at 45 nA each
-XMP3 p3 pbias VDD VDD sg13_lv_pmos w=5.5u l=8u ng=11 as=1.12p ad=1.12p ps=10.5u pd=10.5u
-XMP3C pbias pcas p3 VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP4 p4 pbias VDD VDD sg13_lv_pmos w=5.5u l=8u ng=11 as=1.12p ad=1.12p ps=10.5u pd=10.5u
-XMP4C nbias pcas p4 VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* PMOS fingers of w=0.5u l=16u at 83 nA each. The low W/L puts Vsg about 0.3 V above Vdsat,
+* which leaves room for the cascode at fast PMOS and 85 C.
+XMP3 p3 pbias VDD VDD sg13_lv_pmos w=3u l=16u ng=6 as=0.645p ad=0.645p ps=6.08u pd=6.08u
+* Wide cascodes stay in weak inversion, where Vdsat is smallest. Each sits in its own well
+* tied to its source, so its Vsg carries no body effect and pcas can sit higher.
+XMP3C pbias pcas p3 p3 sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP4 p4 pbias VDD VDD sg13_lv_pmos w=3u l=16u ng=6 as=0.645p ad=0.645p ps=6.08u pd=6.08u
+XMP4C nbias pcas p4 p4 sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * PMOS cascode gate
-* a weak diode at 45 nA, so the mirrors keep 0.23 to 0.38 V across them at every corner
-XMCP pcas pcas VDD VDD sg13_lv_pmos w=0.15u l=32u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMCN pcas nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u
+* XMCP has the mirrors' length and 0.77 of their W/L at the same current, so its Vsg is the
+* cascodes' Vsg plus a Vds that follows the mirrors' Vdsat over process and temperature
+* (0.25 to 0.4 V). A resistor drop here is PTAT and rises faster than the window between
+* the mirrors' Vdsat and Vsg minus the cascodes' Vdsat, which closes at fast PMOS and 85 C.
+* XMCNC holds XMCN's drain near XMN1's. Without it the copy's DIBL adds 10 to 25 % and
+* moves pcas with VDD.
+XMCP pcas pcas VDD VDD sg13_lv_pmos w=2.3u l=16u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+XMCNC pcas ncas pcasn VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN pcasn nbias VSS VSS sg13_lv_nmos w=11u l=4u ng=22 as=2.17p ad=2.17p ps=20.2u pd=20.2u
 
 * NMOS cascode gate
-* The lower diode copies XMN1 and the upper one runs denser than the cascodes, so XMN2
-* and the trim segments work at XMN1's drain voltage plus about 50 mV.
-* Matching those drains keeps the mirror ratio flat over temperature.
-XMCS ncas pbias VDD VDD sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMCU ncas ncas nstack VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMCL nstack nstack VSS VSS sg13_lv_nmos w=1u l=4u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u
+* XMCU copies the cascodes' current density and body bias, so the NMOS copies' Vds is the
+* drop across XRN, 4.9 times the one across XR. That makes it PTAT (0.17 to 0.25 V over
+* -20 to 85 C, 0.09 to 0.13 V of Vdsat) and free of the rppd corner.
+XMCS ncas pbias VDD VDD sg13_lv_pmos w=3u l=16u ng=6 as=0.645p ad=0.645p ps=6.08u pd=6.08u
+XMCU ncas ncas nres VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRN nres VSS VSS rppd w=0.5u l=18u b=40
 
 * start-up
 * XMS1 is a weak, always-on pull-up that passes 30 nA at most,
@@ -54,17 +63,17 @@ XMW1 trimsum TRIM0 seg1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=
 XMTC mirror ncas trimsum VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output mirror, 0.5 uA in at code 8 and 1 uA out of each leg
-XMQ pq mirror VDD VDD sg13_lv_pmos w=5.5u l=8u as=1.87p ad=1.87p ps=11.68u pd=11.68u
-XMQC mirror pcas pq VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQ pq mirror VDD VDD sg13_lv_pmos w=3u l=16u ng=6 as=0.645p ad=0.645p ps=6.08u pd=6.08u
+XMQC mirror pcas pq pq sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * Cascoded legs, so IB1 and ITEST agree whatever the pin voltage. Repeated devices are
 * fingers (ng) rather than m= copies, because the kit draws one width error for all copies
 * of an m= device, which would leave IB1 and ITEST 1.1 % apart (one sigma) from width alone.
-XMO1 po1 mirror VDD VDD sg13_lv_pmos w=11u l=8u as=3.74p ad=3.74p ps=22.68u pd=22.68u
-XMO1C IB1 pcas po1 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMO2 po2 mirror VDD VDD sg13_lv_pmos w=11u l=8u as=3.74p ad=3.74p ps=22.68u pd=22.68u
-XMO2C IB2 pcas po2 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMO3 po3 mirror VDD VDD sg13_lv_pmos w=11u l=8u as=3.74p ad=3.74p ps=22.68u pd=22.68u
-XMO3C ITEST pcas po3 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMO1 po1 mirror VDD VDD sg13_lv_pmos w=6u l=16u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u
+XMO1C IB1 pcas po1 po1 sg13_lv_pmos w=16u l=1u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u
+XMO2 po2 mirror VDD VDD sg13_lv_pmos w=6u l=16u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u
+XMO2C IB2 pcas po2 po2 sg13_lv_pmos w=16u l=1u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u
+XMO3 po3 mirror VDD VDD sg13_lv_pmos w=6u l=16u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u
+XMO3C ITEST pcas po3 po3 sg13_lv_pmos w=16u l=1u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u
 
 * wiring
 XW1 pbias VSS cparasitic c=5f
@@ -76,4 +85,6 @@ XW6 trimsum VSS cparasitic c=3f
 XW7 kick VSS cparasitic c=1f
 XW8 ndrain VSS cparasitic c=1f
 XW9 rsource VSS cparasitic c=2f
+XW11 nres VSS cparasitic c=1f
+XW12 pcasn VSS cparasitic c=1f
 .ends bias

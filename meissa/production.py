@@ -1,5 +1,8 @@
 """The production trim of core: one ITEST reading at 25 C and 1.20 V, and the code it gives."""
 
+import math
+import numbers
+
 from meissa import spice
 from meissa.trim import RESET_CODE, TARGET_AMPS, code_for
 
@@ -81,3 +84,30 @@ def trim_at_25c():
     """The code that the production procedure picks, and the reading it came from."""
     reading = read_itest()
     return code_for(reading, target_amps=TARGET_AMPS, read_code=RESET_CODE), reading
+
+
+def saturation_margin(points):
+    """The smallest Vds - Vdsat over a set of devices, and where it was found.
+
+    points maps a label (a device at a temperature) to its (vds, vdsat) pair in
+    volts, both as the PSP model reports them, which is positive for PMOS too.
+    Returns (margin in volts, label). An empty set, a missing or non-finite
+    value, or a Vdsat that is not positive raises ValueError.
+    """
+    if not points:
+        raise ValueError("no devices to take a saturation margin over")
+    worst = None
+    for label, pair in points.items():
+        try:
+            vds, vdsat = pair
+        except (TypeError, ValueError):
+            raise ValueError(f"{label}: expected a (vds, vdsat) pair, got {pair!r}") from None
+        for name, value in (("vds", vds), ("vdsat", vdsat)):
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise ValueError(f"{label}: {name} is {value!r}, not a finite number")
+        if vdsat <= 0.0:
+            raise ValueError(f"{label}: vdsat is {vdsat!r}, which is not positive")
+        margin = vds - vdsat
+        if worst is None or margin < worst[0]:
+            worst = (margin, label)
+    return worst
