@@ -10,7 +10,7 @@ XMN2 ndrain nbias rsource VSS sg13_lv_nmos w=44u l=4u ng=88 as=8.44p ad=8.44p ps
 XMN2C pbias ncas ndrain VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 85 kOhm (332 squares of rppd) sets 0.5 uA at tt, and its +170 ppm/K takes a little off the PTAT drift
 XR rsource VSS VSS rppd w=0.5u l=18u b=8
-* PMOS fingers of w=0.5u l=16u at 83 nA each. The low W/L puts Vsg about 0.3 V above Vdsat,
+* PMOS fingers of w=0.5u l=16u at 83 nA each. The low W/L puts Vsg about 0.35 V above Vdsat,
 * which leaves room for the cascode at fast PMOS and 85 C.
 XMP3 p3 pbias VDD VDD sg13_lv_pmos w=3u l=16u ng=6 as=0.645p ad=0.645p ps=6.08u pd=6.08u
 * Wide cascodes stay in weak inversion, where Vdsat is smallest. Each sits in its own well
@@ -22,7 +22,7 @@ XMP4C nbias pcas p4 p4 sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.
 * PMOS cascode gate
 * XMCP has the mirrors' length and 0.77 of their W/L at the same current, so its Vsg is the
 * cascodes' Vsg plus a Vds that follows the mirrors' Vdsat over process and temperature
-* (0.25 to 0.4 V). A resistor drop here is PTAT and rises faster than the window between
+* (0.21 to 0.38 V). A resistor drop here is PTAT and rises faster than the window between
 * the mirrors' Vdsat and Vsg minus the cascodes' Vdsat, which closes at fast PMOS and 85 C.
 * XMCNC holds XMCN's drain near XMN1's. Without it the copy's DIBL adds 10 to 25 % and
 * moves pcas with VDD.
@@ -32,8 +32,8 @@ XMCN pcasn nbias VSS VSS sg13_lv_nmos w=11u l=4u ng=22 as=2.17p ad=2.17p ps=20.2
 
 * NMOS cascode gate
 * XMCU copies the cascodes' current density and body bias, so the NMOS copies' Vds is the
-* drop across XRN, 4.9 times the one across XR. That makes it PTAT (0.17 to 0.25 V over
-* -20 to 85 C, 0.09 to 0.13 V of Vdsat) and free of the rppd corner.
+* drop across XRN, 4.6 times the one across XR. That makes it PTAT (0.15 to 0.27 V from
+* -20 to 85 C, against 0.09 to 0.13 V of Vdsat) and free of the rppd corner.
 XMCS ncas pbias VDD VDD sg13_lv_pmos w=3u l=16u ng=6 as=0.645p ad=0.645p ps=6.08u pd=6.08u
 XMCU ncas ncas nres VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRN nres VSS VSS rppd w=0.5u l=18u b=40
