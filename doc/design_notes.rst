@@ -75,6 +75,35 @@ Copies of one device
   devices are fingers (ng) of one instance. With this change the trim bench's mismatch
   run gives errors of 0.5 to 3.6 % after trim (ten samples, limit 5 %).
 
+Cascodes out of saturation at ss, 85 C
+  The PMOS cascode gate came from one weak diode (w=0.15u l=32u at 45 nA), whose
+  overdrive is large and grows with temperature. At ss_1p08V_85C, code 8, XMP3C had
+  0.124 V across it against a Vdsat of 0.171 V, and XMQC 0.143 V. The same fault made the
+  trim bench's operating point singular at the crossing fs_typ_1p08V_m20C and in one
+  mismatch sample at ss, 85 C. The mirrors are now l=16u fingers at the same gate area, so
+  their Vsg sits about 0.35 V above Vdsat, and the cascodes are wide (w=8u l=1u, in weak
+  inversion) in wells tied to their sources. The gate diode XMCP has the mirrors' length
+  and 0.77 of their W/L at a copy of XMN1's current, so the mirrors get 0.21 to 0.38 V,
+  which follows their Vdsat. The trim bench prints the smallest Vds - Vdsat over the
+  block's cascodes and mirror outputs (trim.cascode_margin_mv): 25 to 37 mV over the four
+  corners and 27 to 35 mV at the six crossings.
+
+Resistor-set cascode gate
+  A PMOS cascode gate set by a resistor drop was tried first. The drop is PTAT and rises
+  about 1.4 times from -20 to 85 C, faster than the window between the mirrors' Vdsat and
+  their Vsg less the cascodes' Vdsat, which closes at fast PMOS and 85 C.
+
+Copies in weak inversion
+  The L=4u NMOS copies run about 12 % high for 0.18 V more Vds. An uncascoded copy (XMCN)
+  feeding the PMOS gate diode ran 10 to 28 % high and moved pcas with VDD, so it has its
+  own cascode (XMCNC). Tying the copies' Vds to XMN1's Vgs failed both ways, because that
+  Vgs is 0.105 V at ff, 85 C and 0.27 V at ss. The NMOS cascode gate is now a copy of the
+  cascodes' current density (XMCU) stacked on a resistor XRN of 4.6 times XR, which gives
+  the copies a PTAT 0.15 to 0.27 V, free of the rppd corner. The price is drift: the
+  trimmed current now moves 32 % from -20 to 85 C at tt (22.7 % before), because the
+  copies sit at a PTAT Vds while XMN1's Vgs falls with temperature. The drift is reported
+  and no row limits it, and the margin was the reason for the change.
+
 Comparator and clock
 --------------------
 
@@ -93,6 +122,38 @@ Gap measured from the delayed phase
   The NOR loop takes each phase's release from the other's delayed complement (after
   P1DB and P2DB), and the clkgen bench prints both gaps and both lags at every corner:
   gaps of 6.9 to 13.9 ns and lags of 3.4 to 6.4 ns.
+
+Layout
+------
+
+Spacing inside generated devices
+  Narrow or short devices from the kit's Magic generator put the poly contact 0.16 um from
+  the source and drain metal. layout/core.tcl passes gate_to_polycont 0.36 where w < 0.3 um
+  or l < 0.45 um.
+
+Off-grid wires
+  Metal2 came out 0.195 um wide (M2.a) where wires were drawn from label-box centres off
+  the 5 nm grid. Every point is snapped to the grid.
+
+Via end enclosure
+  Wires that stopped at the centre of a via drawn by the script failed M2.c1 and V4.c1.
+  They now run 0.15 um past it.
+
+Metal1 least area
+  The contact pads of 0.15 um fingers are below M1.d, so each gets a Metal1 patch.
+
+No rppd in LVS
+  Magic writes rppd without the EXTBlock marker, so the kit's extraction found no resistor.
+  layout/extblock.py adds it to the built GDS with the 0.18 um enclosure of Rppd.d.
+
+Singular extracted resistor chain
+  The drawn resistor's inner segment nodes made core_ac's first operating point singular at
+  ss, 85 C. That bench sets rshunt=1e15 (1 fA at 1 V), which left the operating point
+  unchanged to six digits.
+
+Resistor value
+  Nine straight segments of 18.9 um came out 2.7 % above the schematic's bent rppd in
+  ngspice. Segments of 18.4 um match it within 0.01 %.
 
 Benches
 -------
