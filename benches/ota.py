@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -11,7 +12,6 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from meissa import measure, production, spice  # noqa: E402
 
 VCM = 0.55
-CC = 0.349e-12
 
 # integrating-phase (phi2) loads, as int1 and int2 connect them
 LOADS = {
@@ -52,11 +52,26 @@ AMPLIFIERS = {
              "xamp"),
 }
 
+# Where the compensation sits: the cell, the nets of the Miller capacitor and of the load-pole
+# node, and the devices on that node. Each amplifier takes the first row whose cell holds a
+# cap_cmim between those nets. A drawn core, whose extracted netlist is flat, gets a row of
+# its own (cell core, path xcore, its own net and device names) ahead of the schematic's.
+COMPENSATION = {
+    "ota": [dict(cell="ota", path="xcore.xota", output="OUT", nulling="NC", gate="N1",
+                 stage="xm6", resistor="xm9", mirror="xm4", pair="xm2", sink="xm8", replica="G9")],
+    "ota2": [dict(cell="ota2", path="xamp", output="OUT", nulling="NC", gate="N1",
+                  stage="xm6", resistor="xm9", mirror="xm4", pair="xm2", sink="xm8", replica="G9")],
+}
+
+# output levels, x1's range about VCM
+SWING = 0.26
+LEVELS = {"low": -SWING, "mid": 0.0, "high": SWING}
+
 DECK = """
 .param vcm={vcm}
 .options method=gear
 VDD VDD 0 {vdd}
-VVCM VCM 0 {{vcm}}
+VVCM VCM 0 {{vcm}} ac 1
 VREFP VREFP 0 {{vcm+0.3}}
 VTEST ITEST 0 0.3
 {trim}
@@ -67,27 +82,51 @@ RSUM SUM VCM 1T
 
 * Unity feedback through a voltage injection into the inverting input's gate, which
 * draws no current, so -v(out)/v(inn) is the open-loop gain with the DC point held.
+* Its DC value moves the output away from VCM while the input pair stays at VCM.
 VINJ INN OUT 0 ac 1
 .control
-op
-let vout = v(out)
-let vds8 = v({path}.g9)
-let vdsat8 = @n.{path}.xm8.nsg13_lv_nmos[vdss]
-let gm6 = @n.{path}.xm6.nsg13_lv_pmos[gm]
-let gds9 = @n.{path}.xm9.nsg13_lv_pmos[gds]
-echo "op_values $&vout $&vds8 $&vdsat8 $&gm6 $&gds9"
 set wr_singlescale
 set wr_vecnames
-ac dec 40 100 1g
-wrdata ac.txt v(out) v(inn) v(sum) i(vload)
 
-* supply ripple on the whole core, same operating point
-alter VINJ acmag=0
-alter VDD acmag=1
-ac dec 20 100 1meg
-wrdata psrr.txt v(out)
+* input-referred noise at VCM, integrated over the signal band
+noise v(out) VVCM dec 20 0.5 250
+setplot noise2
+print inoise_total onoise_total
+alter VVCM acmag = 0
+{levels}
 .endc
 """
+
+LEVEL = """
+* output at {name}
+alter VINJ dc = {shift}
+alter VINJ acmag = 1
+alter VDD acmag = 0
+op
+{values}
+ac dec 40 100 1g
+wrdata ac_{name}.txt v(out) v(inn) v(sum) i(vload)
+alter VINJ acmag = 0
+alter VDD acmag = 1
+ac dec 20 100 1meg
+wrdata psrr_{name}.txt v(out)
+"""
+
+# operating-point values, each printed as 'name = value'
+OPERATING = [
+    ("vout", "v(out)"),
+    ("vds8", "v({path}.{replica})"),
+    ("vdsat8", "@n.{path}.{sink}.nsg13_lv_nmos[vdss]"),
+    ("gm6", "@n.{path}.{stage}.nsg13_lv_pmos[gm]"),
+    ("gds9", "@n.{path}.{resistor}.nsg13_lv_pmos[gds]"),
+]
+# load-pole node: M6's whole gate, the mirror's and the pair's drains, M9's side of its gate
+NODE_CAPACITANCES = [
+    ("{stage}", "pmos", ["cgg", "cgsol", "cgdol"]),
+    ("{mirror}", "pmos", ["cdd", "cjd", "cgdol"]),
+    ("{pair}", "nmos", ["cdd", "cjd", "cgdol"]),
+    ("{resistor}", "pmos", ["cgd", "cgdol"]),
+]
 
 
 def read_ac(path):
@@ -113,56 +152,119 @@ def at(frequency, values, target):
         1j * np.interp(np.log(target), np.log(frequency), values.imag)
 
 
+def compensation(amplifier, netlist):
+    """The amplifier's compensation row whose cell holds the Miller capacitor, and the capacitor's names."""
+    tried = []
+    for row in COMPENSATION[amplifier]:
+        try:
+            found = measure.instances_between(netlist, row["cell"], row["output"], row["nulling"], "cap_cmim")
+        except ValueError as error:
+            tried.append(str(error))
+            continue
+        if found:
+            return row, found
+        tried.append(f"no cap_cmim between {row['output']} and {row['nulling']} in {row['cell']}")
+    raise SystemExit("Miller capacitor not found in the simulated netlist: " + "; ".join(tried))
+
+
+def level_lines(row, capacitors, wiring):
+    """Control lines that print the operating point's values for one output level."""
+    lines = []
+    for name, vector in OPERATING:
+        lines.append(f"let {name} = {vector.format(**row)}")
+        lines.append(f'echo "{name} = $&{name}"')
+    node = []
+    for device, kind, parameters in NODE_CAPACITANCES:
+        device = device.format(**row)
+        node += [f"@n.{row['path']}.{device}.nsg13_lv_{kind}[{parameter}]" for parameter in parameters]
+    node += [f"@c.{row['path']}.{name.lower()}.c1[capacitance]" for name in wiring]
+    lines.append("let c1 = " + " + ".join(node))
+    lines.append("let cc = " + " + ".join(f"@c.{row['path']}.{name.lower()}.c1[capacitance]" for name in capacitors))
+    lines += ['echo "c1 = $&c1"', 'echo "cc = $&cc"']
+    return "\n".join(lines)
+
+
+def level_values(log):
+    """The operating-point values of each level, in the order the levels ran."""
+    names = [name for name, _ in OPERATING] + ["c1", "cc"]
+    found = {name: [float(value) for value in re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)]
+             for name in names}
+    counts = {name: len(values) for name, values in found.items()}
+    if set(counts.values()) != {len(LEVELS)}:
+        raise SystemExit(f"operating point values missing: {counts}")
+    return [{name: found[name][index] for name in names} for index in range(len(LEVELS))]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("amplifier", choices=sorted(AMPLIFIERS))
     amplifier = parser.parse_args().amplifier
     vdd = float(spice.corner_setting("vdd"))
+    row, capacitors = compensation(amplifier, spice.netlist())
+    wiring = measure.instances_between(spice.netlist(), row["cell"], row["gate"], "VSS", "cparasitic")
 
     code, reading = production.trim_at_25c()
     print(f"trim reading {reading * 1e6:.4f} uA, code {code}")
     instance, path = AMPLIFIERS[amplifier]
+    levels = "".join(LEVEL.format(name=name, shift=-shift, values=level_lines(row, capacitors, wiring))
+                     for name, shift in LEVELS.items())
     common = dict(vcm=VCM, vdd=vdd, trim=production.trim_sources(code, vdd), amplifier=instance,
-                  load=LOADS[amplifier], path=path)
+                  load=LOADS[amplifier], levels=levels)
 
-    values, log = spice.run(DECK.format(**common), amplifier)
-    fields = [line.split()[1:] for line in log.splitlines() if line.startswith("op_values")]
-    if len(fields) != 1:
-        raise SystemExit("operating point values missing")
-    vout, vds8, vdsat8, gm6, gds9 = (float(field) for field in fields[0])
+    _, log = spice.run(DECK.format(**common), amplifier)
+    noise = measure.noise_total(log)
+    figures = {}
+    for (name, shift), op in zip(LEVELS.items(), level_values(log)):
+        # A failed operating point can land on a railed or dead state: refuse it.
+        target = VCM + shift
+        if abs(op["vout"] - target) > 0.02 or op["gm6"] < 20e-6:
+            raise SystemExit(f"operating point at {name} is not the follower's: out {op['vout']:.4f} V "
+                             f"against {target:.4f} V, gm6 {op['gm6'] * 1e6:.2f} uS")
+        if not 0.05e-12 < op["cc"] < 5e-12:
+            raise SystemExit(f"Miller capacitance {op['cc']:.4g} F read from the simulator is implausible")
 
-    # A failed operating point can land on a railed or dead state: refuse it.
-    if abs(vout - VCM) > 0.02 or gm6 < 20e-6:
-        raise SystemExit(f"operating point is not the follower's: out {vout:.4f} V, gm6 {gm6 * 1e6:.2f} uS")
+        # open loop with the phi2 load
+        data = read_ac(spice.workdir(amplifier) / f"ac_{name}.txt")
+        frequency = data["frequency"]
+        gain = -data["v(out)"] / data["v(inn)"]
+        loop = gain * data["v(sum)"] / data["v(out)"]
+        ugf, pm = measure.ugf_pm(frequency, gain)
+        loop_ugf, loop_pm = measure.ugf_pm(frequency, loop)
+        load = at(frequency, data["i(vload)"] / (2j * np.pi * frequency * data["v(out)"]), 1e5).real
+        rc = 1.0 / op["gds9"]
+        zero, pole, ratio = measure.pole_zero(op["gm6"], rc, op["cc"], op["c1"], load)
 
-    # open loop with the phi2 load
-    data = read_ac(spice.workdir(amplifier) / "ac.txt")
-    frequency = data["frequency"]
-    gain = -data["v(out)"] / data["v(inn)"]
-    loop = gain * data["v(sum)"] / data["v(out)"]
-    ugf, pm = measure.ugf_pm(frequency, gain)
-    loop_ugf, loop_pm = measure.ugf_pm(frequency, loop)
-    load = at(frequency, data["i(vload)"] / (2j * np.pi * frequency * data["v(out)"]), 1e5).real
-    rc = 1.0 / gds9
-
-    # follower with VDD ripple
-    ripple = read_ac(spice.workdir(amplifier) / "psrr.txt")
-    psrr_1k = measure.psrr_db(at(ripple["frequency"], ripple["v(out)"], 1e3))
-    psrr_100k = measure.psrr_db(at(ripple["frequency"], ripple["v(out)"], 1e5))
+        # follower with VDD ripple
+        ripple = read_ac(spice.workdir(amplifier) / f"psrr_{name}.txt")
+        figures[name] = dict(
+            ugf_mhz=ugf / 1e6, pm_deg=pm, loop_ugf_mhz=loop_ugf / 1e6, loop_pm_deg=loop_pm,
+            a0_db=20 * np.log10(abs(gain[0])),
+            psrr_1k_db=measure.psrr_db(at(ripple["frequency"], ripple["v(out)"], 1e3)),
+            psrr_100k_db=measure.psrr_db(at(ripple["frequency"], ripple["v(out)"], 1e5)),
+            # headroom rule: VDD >= Vsg6 + Vsg9 + Vds(sink) + 50 mV, read as the sink's spare Vds
+            headroom_mv=(op["vds8"] - op["vdsat8"] - 0.05) * 1e3,
+            load_pf=load * 1e12, cc_pf=op["cc"] * 1e12, c1_pf=op["c1"] * 1e12,
+            cc_over_cl=op["cc"] / load, rc_kohm=rc / 1e3, gm6_us=op["gm6"] * 1e6,
+            rc_gm6=rc * op["gm6"], fz_mhz=zero / 1e6, fp2_mhz=pole / 1e6, pz_ratio=ratio)
 
     print(f"code = {code}")
-    print(f"ugf_mhz = {ugf / 1e6:.4f}")
-    print(f"pm_deg = {pm:.3f}")
-    print(f"loop_ugf_mhz = {loop_ugf / 1e6:.4f}")
-    print(f"loop_pm_deg = {loop_pm:.3f}")
-    print(f"a0_db = {20 * np.log10(abs(gain[0])):.2f}")
-    print(f"psrr_1k_db = {psrr_1k:.2f}")
-    print(f"psrr_100k_db = {psrr_100k:.2f}")
-    # headroom rule: VDD >= Vsg6 + Vsg9 + Vds(sink) + 50 mV, read as the sink's spare Vds
-    print(f"headroom_mv = {(vds8 - vdsat8 - 0.05) * 1e3:.1f}")
-    print(f"load_pf = {load * 1e12:.4f}")
-    print(f"cc_over_cl = {CC / load:.4f}")
-    print(f"rc_ratio = {rc * gm6 / (1 + load / CC):.4f}")
+    print("noise: an estimate from .noise, input-referred, output at VCM, 0.5 to 250 Hz")
+    print(f"noise_uvrms = {noise * 1e6:.3f}")
+    sides = dict(ugf_mhz="min", pm_deg="min", loop_ugf_mhz="min", loop_pm_deg="min", a0_db="min",
+                 psrr_1k_db="min", psrr_100k_db="min", headroom_mv="min", load_pf="min",
+                 cc_over_cl="max", pz_ratio="ratio")
+    for figure, side in sides.items():
+        per_level = {name: values[figure] for name, values in figures.items()}
+        level, value = measure.worst(per_level, side)
+        print(f"{figure} = {value:.4f}")
+        for name in LEVELS:
+            print(f"{figure}_{name} = {per_level[name]:.4f}")
+    ratios = [values["pz_ratio"] for values in figures.values()]
+    print(f"pz_ratio_min = {min(ratios):.4f}")
+    print(f"pz_ratio_max = {max(ratios):.4f}")
+    for figure in ("cc_pf", "c1_pf", "rc_kohm", "gm6_us", "rc_gm6", "fz_mhz", "fp2_mhz"):
+        for name in LEVELS:
+            print(f"{figure}_{name} = {figures[name][figure]:.4f}")
 
 
 if __name__ == "__main__":

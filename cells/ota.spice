@@ -2,38 +2,41 @@
 .subckt ota VDD VSS INP INN OUT IB
 
 * bias diode, fed from the bias block
-XMB IB IB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 1 uA tail, 1:1 with XMB
-XM5 TAIL IB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Every sink is built from this 4u/16u finger. The long channel keeps M7's copy within a few
+* percent over the output swing, so gm6 follows the replica branch and Rc*gm6 holds.
+XMB IB IB VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 2 uA tail
+XM5 TAIL IB VSS VSS sg13_lv_nmos w=8u l=16u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * input pair
-* long L sets gm1 near 9 uS (UGF about 3.5 MHz with Cc) and gives 40 um2 of gate for flicker
-XM1 D1 INN TAIL VSS sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM2 N1 INP TAIL VSS sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 400 um2 a device for flicker noise (about 2 uV each in band), near weak inversion for gm1
+XM1 D1 INN TAIL VSS sg13_lv_nmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XM2 N1 INP TAIL VSS sg13_lv_nmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * mirror
-* kept to 12 um2 so that its pole stays near 10 MHz, above the UGF
-XM3 D1 D1 VDD VDD sg13_lv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM4 N1 D1 VDD VDD sg13_lv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Long for flicker noise, wide so that Vsg3 sits near Vsg6. The pair's drains then see the same
+* voltage, which PSRR needs because this kit's NMOS have a low and Vds-dependent gain.
+* Its pole falls near 0.3 MHz, so gm1 is sized for the half that reaches the output above it.
+XM3 D1 D1 VDD VDD sg13_lv_pmos w=60u l=16u ng=6 as=20.4p ad=20.4p ps=120.68u pd=120.68u
+XM4 N1 D1 VDD VDD sg13_lv_pmos w=60u l=16u ng=6 as=20.4p ad=20.4p ps=120.68u pd=120.68u
 
 * second stage, 8 uA
-* M6 at 0.1 uA per square (weak inversion) for a low Vsg6, fingers of 5 um
-XM6 OUT N1 VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM7 OUT IB VSS VSS sg13_lv_nmos w=32u l=2u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* 0.2 uA a square for a low Vsg6; L = 1u steadies Vsg6 against Vds and keeps Cgs6 small
+XM6 OUT N1 VDD VDD sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XM7 OUT IB VSS VSS sg13_lv_nmos w=32u l=16u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
 * matched branch for the nulling resistor, 1 uA
-* XM13 runs at M6's current density, so G13 sits at M6's gate voltage
-XM13 G13 G13 VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* XM11 at half of that density (k < 1) to save headroom, in its own well tied to its source
-XM11 G9 G9 G13 G13 sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM8 G9 IB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* XM13 is one finger of M6 at M6's current density, so G13 sits at M6's gate voltage
+XM13 G13 G13 VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* XM11 at a quarter of that density to save headroom, in its own well tied to its source
+XM11 G9 G9 G13 G13 sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XM8 G9 IB VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * nulling resistor and Miller capacitor
-* XM9 carries no DC current and sits at M6's gate, in its own well tied to N1.
-* Its W/L sets Rc*gm6 near 14 at tt, above 1 + CL/Cc = 6.7, because Cgs6 (about 0.4 Cc)
-* moves the load pole down; the zero then sits just under it.
-XM9 N1 G9 NC N1 sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-* 0.35 pF, below 0.22 CL for the 1.8 to 2 pF integrating-phase load
+* XM9 carries no DC current and sits at M6's gate, in its own well tied to N1. Its width sets
+* Rc*gm6 near 10 at tt, the cancelling value 1 + (CL + C1)/Cc + C1*CL/Cc^2 with C1 = 0.33 pF.
+XM9 N1 G9 NC N1 sg13_lv_pmos w=9.6u l=1u ng=2 as=3.264p ad=3.264p ps=19.88u pd=19.88u
+* 0.35 pF, below 0.22 CL for the 1.5 to 1.8 pF integrating-phase load
 XCC OUT NC cap_cmim w=15.2u l=15.2u
 
 * wiring

@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 
 import numpy as np
 
@@ -277,3 +278,97 @@ def conversion_error(data, period, first, count, delay=0, ratio=64, full_scale=F
     error = worst_deviation_pct(bits, ideal, ratio, delay)
     outputs = sinc3_decimate(bits[delay:], ratio).size
     return {"error_pct": error, "bits": bits.size, "outputs": outputs, "density": density(bits), "vdd": vdd}
+
+
+# two-stage op-amp compensation
+
+def subckt_lines(text, cell):
+    """The logical lines of one .subckt in a netlist, continuations joined, comments dropped.
+
+    The first line is the .subckt line itself.  A missing or unterminated
+    subcircuit raises.
+    """
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    body = None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if body is None and keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            body = [line]
+        elif body is not None:
+            if keyword == ".ends":
+                return body
+            body.append(line)
+    raise ValueError(f"subcircuit {cell!r} {'has no .ends' if body else 'not found'} in the netlist")
+
+
+def instances_between(text, cell, first_net, second_net, kind):
+    """Names of the instances of subcircuit kind that sit between two nets of a cell, either way round."""
+    wanted = {first_net.lower(), second_net.lower()}
+    if len(wanted) != 2:
+        raise ValueError(f"the two nets must differ, got {first_net!r} twice")
+    found = []
+    for line in subckt_lines(text, cell)[1:]:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) == 4 and words[0][0].lower() == "x" and words[3].lower() == kind.lower() \
+                and {words[1].lower(), words[2].lower()} == wanted:
+            found.append(words[0])
+    return found
+
+
+def pole_zero(gm6, rc, cc, c1, cl):
+    """Nulling-resistor zero, load pole and their ratio for a two-stage Miller op-amp.
+
+    The zero sits at 1 / (2 pi Cc (Rc - 1/gm6)) and the load pole at
+    gm6 Cc / (2 pi (C1 CL + Cc (C1 + CL))), both in Hz.  An Rc at or below
+    1/gm6 puts the zero in the right half plane and raises.
+    """
+    gm6, rc, cc, c1, cl = (positive(value, name) for value, name in
+                           ((gm6, "gm6"), (rc, "rc"), (cc, "cc"), (c1, "c1"), (cl, "cl")))
+    if rc * gm6 <= 1.0:
+        raise ValueError(f"Rc gm6 = {rc * gm6:.3g} puts the zero in the right half plane")
+    zero = 1.0 / (2.0 * math.pi * cc * (rc - 1.0 / gm6))
+    pole = gm6 * cc / (2.0 * math.pi * (c1 * cl + cc * (c1 + cl)))
+    return zero, pole, zero / pole
+
+
+def worst(values, side):
+    """The name and value of a dict (name -> value) that lies farthest from its limit.
+
+    side "min" (a lower limit) takes the smallest value, "max" the largest, and
+    "ratio" the one farthest from 1 in log terms.
+    """
+    if not values:
+        raise ValueError("no values to judge")
+    for name, value in values.items():
+        if not (is_number(value) and math.isfinite(value)):
+            raise ValueError(f"{name}: {value!r} is not a finite number")
+    if side == "min":
+        name = min(values, key=values.get)
+    elif side == "max":
+        name = max(values, key=values.get)
+    elif side == "ratio":
+        for name, value in values.items():
+            positive(value, name)
+        name = max(values, key=lambda key: abs(math.log(values[key])))
+    else:
+        raise ValueError(f"side must be min, max or ratio, got {side!r}")
+    return name, float(values[name])
+
+
+def noise_total(log, name="inoise_total"):
+    """The integrated noise that ngspice prints as 'name = value' after a noise analysis, in volts rms."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{name}: {len(found)} values in the log, expected one")
+    value = float(found[0])
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} = {value!r} is not a positive noise")
+    return value
