@@ -1,4 +1,4 @@
-"""Op-amp open-loop response with its integrating-phase load, PSRR and headroom, after a 25 C trim."""
+"""Op-amp open-loop response, PSRR, noise and pole-zero placement with its integrating-phase load, after a 25 C trim."""
 
 import argparse
 import os
@@ -119,6 +119,8 @@ OPERATING = [
     ("vdsat8", "@n.{path}.{sink}.nsg13_lv_nmos[vdss]"),
     ("gm6", "@n.{path}.{stage}.nsg13_lv_pmos[gm]"),
     ("gds9", "@n.{path}.{resistor}.nsg13_lv_pmos[gds]"),
+    ("supply", "abs(@n.{path}.xm3.nsg13_lv_pmos[ids]) + abs(@n.{path}.{mirror}.nsg13_lv_pmos[ids])"
+               " + abs(@n.{path}.{stage}.nsg13_lv_pmos[ids]) + abs(@n.{path}.xm13.nsg13_lv_pmos[ids])"),
 ]
 # load-pole node: M6's whole gate, the mirror's and the pair's drains, M9's side of its gate
 NODE_CAPACITANCES = [
@@ -243,7 +245,7 @@ def main():
             psrr_100k_db=measure.psrr_db(at(ripple["frequency"], ripple["v(out)"], 1e5)),
             # headroom rule: VDD >= Vsg6 + Vsg9 + Vds(sink) + 50 mV, read as the sink's spare Vds
             headroom_mv=(op["vds8"] - op["vdsat8"] - 0.05) * 1e3,
-            load_pf=load * 1e12, cc_pf=op["cc"] * 1e12, c1_pf=op["c1"] * 1e12,
+            supply_ua=op["supply"] * 1e6, load_pf=load * 1e12, cc_pf=op["cc"] * 1e12, c1_pf=op["c1"] * 1e12,
             cc_over_cl=op["cc"] / load, rc_kohm=rc / 1e3, gm6_us=op["gm6"] * 1e6,
             rc_gm6=rc * op["gm6"], fz_mhz=zero / 1e6, fp2_mhz=pole / 1e6, pz_ratio=ratio)
 
@@ -262,7 +264,9 @@ def main():
     ratios = [values["pz_ratio"] for values in figures.values()]
     print(f"pz_ratio_min = {min(ratios):.4f}")
     print(f"pz_ratio_max = {max(ratios):.4f}")
-    for figure in ("cc_pf", "c1_pf", "rc_kohm", "gm6_us", "rc_gm6", "fz_mhz", "fp2_mhz"):
+    # current from VDD into the op-amp's own branches; its bias diode is fed by the bias block
+    print(f"supply_ua = {figures['mid']['supply_ua']:.4f}")
+    for figure in ("supply_ua", "cc_pf", "c1_pf", "rc_kohm", "gm6_us", "rc_gm6", "fz_mhz", "fp2_mhz"):
         for name in LEVELS:
             print(f"{figure}_{name} = {figures[name][figure]:.4f}")
 
