@@ -178,3 +178,18 @@ Whole-modulator transient stopping early
 Comparisons in ngspice control blocks
   ``let a = b > c`` writes to a file named ``c`` in ngspice, because ``>`` is a
   redirection there. The control blocks use ``gt``, ``lt``, ``ge`` and ``le``.
+
+Wrong decisions and flips in the modulator transient
+  With ngspice's default tolerance the dc runs of the first cut decided against the sign
+  of x2 in up to 73 of 511 counted cycles, and Q changed away from a decision (mostly at
+  LAT's fall) in up to 176, so dacsel took the other reference for that phase and the
+  integrators ran to the rails. The density rows still passed, because the counted bits
+  are the bits that were fed back. Saved inner nodes showed the StrongARM's output
+  falling by 1.1 V within one 300 ps step while LAT had barely moved, which no device can
+  do. Short runs at reltol 1e-3, 1e-4 and 1e-5 and at a 5 ns maximum step showed that
+  only the tolerance matters: at 1e-4 no run at any corner flips or decides wrongly, and
+  density, power and the fitted integrator steps agree with 1e-5 (the comparison is in
+  Modulator transient settings). No wrong decision or flip remains at the tight setting,
+  so the comparator is left as it is. Every modulator bench and the comparator bench run
+  at gear, reltol 1e-4, and the dc bench prints the swings, flips and wrong decisions as
+  rows, so a recurrence fails CI.
