@@ -24,7 +24,7 @@ LIMITS = ROOT / "signoff" / "meissa.limits.toml"
 BENCHES = ["startup", "trim", "ota", "ota2", "clkgen", "comparator", "tgate", "dacsel"]
 
 # printed beside the judged figures in the table
-SHOWN = ["trim.itest_ua", "trim.code", "trim.drift_pct", "ota.rc_ratio", "ota2.rc_ratio"]
+SHOWN = ["trim.itest_ua", "trim.code", "trim.drift_pct", "ota.rc_gm6_mid", "ota2.rc_gm6_mid"]
 
 # other work shares the machine, and every run has one ngspice thread
 PARALLEL = 2
@@ -152,13 +152,27 @@ def run_deck(crossing, bench, folder, head, params, minutes):
     return done
 
 
-def run_command(crossing, bench, folder, head_path, temp, params, minutes):
+def environment(crossing, folder, head_path, temp, params):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env.update(SIGNOFF_HEADER=str(head_path), SIGNOFF_CORNER=crossing.name, SIGNOFF_PROCESS=crossing.process,
                SIGNOFF_VDD=str(crossing.vdd), SIGNOFF_TEMP=str(temp), SIGNOFF_DIR=str(folder))
     env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in params.items()})
+    return env
+
+
+def run_command(crossing, bench, folder, head_path, temp, params, minutes):
+    env = environment(crossing, folder, head_path, temp, params)
     return subprocess.run(bench["command"], shell=True, cwd=ROOT, env=env, capture_output=True, text=True,
                           timeout=60 * minutes)
+
+
+def run_post(crossing, bench, folder, head_path, temp, params, done):
+    """A deck's post script on what the deck wrote, its figures added to the deck's own output."""
+    env = environment(crossing, folder, head_path, temp, params)
+    post = subprocess.run(bench["post"], shell=True, cwd=ROOT, env=env, capture_output=True, text=True,
+                          timeout=600)
+    return subprocess.CompletedProcess(done.args, done.returncode or post.returncode,
+                                       done.stdout + post.stdout, done.stderr + post.stderr)
 
 
 def run_one(crossing, bench, rows, options, wanted):
@@ -175,6 +189,8 @@ def run_one(crossing, bench, rows, options, wanted):
     try:
         if "deck" in bench:
             done = run_deck(crossing, bench, folder, head, params, minutes)
+            if "post" in bench and done.returncode == 0:
+                done = run_post(crossing, bench, folder, head_path, temp, params, done)
         else:
             done = run_command(crossing, bench, folder, head_path, temp, params, minutes)
     except subprocess.TimeoutExpired:

@@ -26,7 +26,8 @@ The runs were made on the first-cut op-amps. The tt and ss runs and four of the 
 (gear with trtol 20, trap, chgtol 1e-13 and the extra PSP switches) used the first-cut
 bias with its estimated wire loads. The ff runs at reltol 1e-3, 1e-4 and 1e-5 and with
 trap and trtol 20 together, and the ss_1p08V_m20C run with a 5 ns step, used the
-cascoded bias of the current design without wire loads.
+cascoded bias of the current design without wire loads, and the ff runs with a 5 ns step
+also the resized op-amps of the current design.
 
 Results
 -------
@@ -53,7 +54,7 @@ whole 64-cycle run. A dash was not run.
      - 2 wrong
      - 25 flips, 4 wrong
      - 1 flip
-     - \-
+     - 19 flips, 5 wrong
      - 202 k
    * - gear, reltol 1e-4, 50 ns (chosen)
      - none
@@ -64,8 +65,8 @@ whole 64-cycle run. A dash was not run.
    * - gear, reltol 1e-4, 5 ns
      - none
      - none
-     - \-
-     - \-
+     - none
+     - none
      - 296 k
    * - gear, reltol 1e-5, 50 ns (reference)
      - none
