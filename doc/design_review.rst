@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation against the
 specification, and each fault found was shown with a failing case. A second reading of
-the plan added the case R9. This table keeps each finding with the fix that was taken
-and the test or run that now covers it. Severity is as the review graded it.
+the plan added the case R9. The first whole circuit was then reviewed by reading its
+netlists, benches and the waveforms of its CI runs, which added R10 to R15. This table
+keeps each finding with the fix that was taken and the test or run that now covers it.
+Severity is as the review graded it.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +58,7 @@ and the test or run that now covers it. Severity is as the review graded it.
      - The gap is measured from the delayed phase falling to the other phase rising, and
        the NOR loop takes each phase's release after the other's delayed complement.
      - clkgen bench at every corner (rows clock_gap, clock_gap_max, clock_lag), and at six
-       crossings outside CI (doc/crossings.rst).
+       crossings outside CI (Crossing corners).
    * - R6
      - Crossing ff transistors with wcs resistors: the untrimmed current is about 0.79 of
        target and needs a code beyond the range.
@@ -87,4 +89,62 @@ and the test or run that now covers it. Severity is as the review graded it.
        smallest gap, the largest gap and the smallest lag, and the rows hold them to the
        plan's limits.
      - clkgen, comparator, tgate and dacsel benches at every corner, and at the six
-       crossings outside CI (doc/crossings.rst).
+       crossings outside CI (Crossing corners).
+   * - R10
+     - The dc runs of the first cut: Q decided against the sign of x2 (beyond 20 mV) in 41
+       of 511 counted cycles at tt and 73 at ff, and changed away from a decision in up
+       to 176, so the integrators ran to the rails (x1 from 0.03 to 1.04 V at tt). The
+       density rows passed because the counted bits were the fed-back bits.
+     - blocker
+     - The cause was the solver, not the comparator: short runs at reltol 1e-3, 1e-4 and
+       1e-5 at every corner show flips and wrong decisions only at 1e-3, and at 1e-4 the
+       density, power and fitted integrator steps agree with 1e-5. Every modulator bench
+       and the comparator bench run at gear, reltol 1e-4.
+     - Own rows loop_x1_swing, loop_x2_swing (at most 0.30 V), loop_q_flips and
+       loop_wrong_decisions (0) on the dc runs at every corner and input and in the
+       mismatch samples; comparator_sign and comparator_hold on a loop-like sequence
+       (+-300 and +-20 mV in every order) clocked by clkgen and loaded by dacsel.
+   * - R11
+     - .noise of core as a follower at VCM with its phi2 load: 24.5 uVrms in band at tt,
+       29.7 at ss, 85 C, mostly flicker of the 12 um2 mirror, against 21 uV for the
+       whole SNDR budget.
+     - blocker
+     - Mirror 60u/16u and pair 40u/10u on a 2 uA tail, gm1 sized for the half that
+       passes the mirror pole. 2.7 to 3.7 uVrms on the schematic over the corners.
+     - Own row ota_noise (at most 8 uVrms, an estimate from .noise) at every corner.
+   * - R12
+     - tt, output at VCM: Rc gm6 = 14.4 against the cancelling 7.6, so the zero sat at half
+       the load pole, and Rc gm6 ran from 9.2 to 26.1 over the corners and the swing.
+       Cc/CL was 0.23 at ff.
+     - major
+     - Rc set to the cancelling value with C1 (Cgs6, drains and wiring), M6 at L = 1u,
+       every sink from one long 4u/16u finger so that M6's current and the replica's
+       follow over the swing, and Cc read from the simulated netlist.
+     - Own rows ota_pz_ratio_low and ota_pz_ratio_high (0.7 to 1.4), ota_cc_over_cl
+       (at most 0.22) and the same ratio rows for ota2, each the worst of the output at
+       VCM and VCM +-0.26 V, at every corner.
+   * - R13
+     - ss, 85 C: PSRR at 1 kHz 58.5 dB at VCM and 56.7 dB at 0.29 V against 55 dB, set by
+       A0 (61.9 dB).
+     - major
+     - Longer sinks and M6 raise A0 to 67 to 75 dB, and the mirror's Vsg matches Vsg6 so
+       that the pair's drains sit at one voltage. 69.7 dB or more on the schematic at
+       every corner and output level.
+     - ota_psrr_1k and ota_psrr_1k_mismatch at the worst of three output levels, on the
+       extracted core.
+   * - R14
+     - ss, 85 C, code 8: the bias PMOS cascodes XMP3C and XMQC in triode (Vds 0.124 and
+       0.143 V against Vdsat 0.171 V); the trim bench's singular matrix at the crossing
+       fs_typ_1p08V_m20C followed from it.
+     - major
+     - Long mirrors, wide cascodes in their own wells, and cascode gates from diodes that
+       track the mirrors' Vdsat (PMOS) and from a PTAT drop (NMOS).
+     - Own row trim_cascode_margin (at least 0 mV) at every corner; the trim bench at the
+       six crossings outside CI (Crossing corners).
+   * - R15
+     - A 578-cycle dc run took 11.5 min on one core under load, three times the plan, and
+       no setting alone fixed it.
+     - major
+     - With the settings of R10 the comparison of the remaining settings is in Modulator
+       transient settings. No loosening held at every corner, so none was adopted.
+     - The README's run-time table and the pending row run_time, with the figures.

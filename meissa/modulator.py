@@ -8,7 +8,7 @@ PERIOD = 3.90625e-6
 WARMUP = 64
 TMAX = 50e-9
 
-# the settings whose bitstream is the circuit's (doc/design_notes.rst, Modulator transient)
+# the settings whose bitstream is the circuit's (Modulator transient settings)
 OPTIONS = "method=gear reltol=1e-4"
 
 COMPOSITES = ("int1", "int2", "meissa_analog")
