@@ -286,6 +286,7 @@ DECISION_WINDOW = 20e-9
 X2_BEFORE = 30e-9
 Q_AFTER = 100e-9
 CLEAR_MARGIN = 0.02
+SETTLE_BEFORE = 50e-9
 
 
 def crossings(times, values, level, direction=0):
@@ -351,8 +352,10 @@ def loop_health(data, vdd, first, count):
     x1, x2 and v(vcm) (names as column() finds them).  The decisions counted
     are the LAT rises first .. first + count - 1.  Returns
 
-    - x1_swing_v, x2_swing_v: the largest |x - vcm| between the first counted
-      LAT rise and the one after the last;
+    - x1_swing_v, x2_swing_v: the largest |x - vcm| of the waveform between the
+      first counted LAT rise and the one after the last, edge transients included;
+    - x1_settled_v, x2_settled_v: the largest |x - vcm| at the ends of the
+      phases, 50 ns before each LAT rise and fall in that span;
     - q_flips: changes of Q in that span that do not fall within 20 ns after a
       LAT rise;
     - wrong_decisions: decisions whose Q, 100 ns after LAT rises, differs from
@@ -371,8 +374,12 @@ def loop_health(data, vdd, first, count):
     span = (times >= start) & (times <= stop)
     vcm = column(data, "vcm")
     swings = {name: float(np.max(np.abs(column(data, name)[span] - vcm[span]))) for name in ("x1", "x2")}
+    falls = crossings(times, column(data, "lat"), vdd / 2, -1)
+    ends = np.concatenate([counted[1:], [stop], falls[(falls > start) & (falls < stop)]]) - SETTLE_BEFORE
+    settled = {name: float(np.max(np.abs(sample_at(times, column(data, name) - vcm, ends)))) for name in ("x1", "x2")}
     q = column(data, "q")
     return {"x1_swing_v": swings["x1"], "x2_swing_v": swings["x2"],
+            "x1_settled_v": settled["x1"], "x2_settled_v": settled["x2"],
             "q_flips": unexpected_changes(times, q, edges, start, stop, vdd / 2),
             "wrong_decisions": wrong_signs(times, q, column(data, "x2") - vcm, counted, vdd / 2, CLEAR_MARGIN)}
 

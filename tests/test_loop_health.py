@@ -121,3 +121,27 @@ def test_steps_follow_the_coefficients():
     steps = integrator_steps(ideal_loop(60, a1=0.125, a2=0.5), VDD, 4, 50)
     assert steps["x1_bit_v"] == pytest.approx(-0.0375, abs=1e-9)
     assert steps["x2_x1_gain"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_edge_kick_counts_in_the_swing_but_not_in_the_settled_states():
+    bits = [0, 1] * 6
+    data = run([0.1, -0.1] * 6, bits, x1_peak=0.0)
+    time = data["time"]
+    # a 40 ns kick of -0.35 V at the start of phi2 in cycle 5, and +0.2 V in cycle 7
+    for cycle, kick in ((5, -0.35), (7, 0.2)):
+        start = cycle * PERIOD + PERIOD / 2 + 10e-9
+        data["x1"] = np.where((time >= start) & (time < start + 40e-9), VCM + kick, data["x1"])
+    figures = loop_health(data, VDD, 2, 8)
+    assert figures["x1_swing_v"] == pytest.approx(0.35, abs=1e-9)
+    assert figures["x1_settled_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["x2_settled_v"] == pytest.approx(0.1, abs=1e-9)
+
+
+def test_settled_states_are_read_at_both_phase_ends():
+    bits = [0, 1] * 6
+    data = run([0.1, -0.1] * 6, bits, x1_peak=0.0)
+    time = data["time"]
+    # x1 sits at +0.25 V through the end of phi1 in cycle 4 only
+    phase_end = 4 * PERIOD + PERIOD / 2
+    data["x1"] = np.where((time > phase_end - 200e-9) & (time < phase_end), VCM + 0.25, data["x1"])
+    assert loop_health(data, VDD, 2, 8)["x1_settled_v"] == pytest.approx(0.25, abs=1e-9)
