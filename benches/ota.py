@@ -13,10 +13,15 @@ from meissa import measure, production, spice  # noqa: E402
 
 VCM = 0.55
 
-# integrating-phase (phi2) loads, as int1 and int2 connect them
+# Integrating-phase (phi2) loads, as int1 and int2 connect them. In the integrator the summing
+# node is the op-amp's own inverting gate, but here that gate is driven through the injection
+# source, so XCIN stands for its capacitance on SUM: Cgb + Cgs/2 of the 400 um2 input device
+# is about 0.78 pF at tt (0.71 pF at ss, -20 C). ota2's input device adds about 30 fF, which
+# is left out.
 LOADS = {
     "ota": """
 XCI SUM LOADOUT cap_cmim w=73u l=73u
+XCIN SUM 0 cap_cmim w=22.8u l=22.8u
 XS5 CSR SUM VDD 0 VDD 0 tgate
 XCS CSR CSL cap_cmim w=36.5u l=36.5u
 XS2 VREFP CSL VDD 0 VDD 0 tgate

@@ -25,6 +25,8 @@ SETTINGS = {
     "r4t50": ("method=gear reltol=1e-4 trtol=50", 50e-9, None),
     "r4trap": ("method=trap reltol=1e-4", 50e-9, None),
     "r4trap20": ("method=trap reltol=1e-4 trtol=20", 50e-9, None),
+    "r4trapk": ("method=trap reltol=1e-4 klu", 50e-9, None),
+    "r4trapk100": ("method=trap reltol=1e-4 klu", 100e-9, None),
     "r4q": ("method=gear reltol=1e-4", 50e-9, QUIET),
     "r4c": ("method=gear reltol=1e-4 chgtol=1e-13", 50e-9, None),
 }

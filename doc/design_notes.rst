@@ -193,3 +193,32 @@ Wrong decisions and flips in the modulator transient
   so the comparator is left as it is. Every modulator bench and the comparator bench run
   at gear, reltol 1e-4, and the dc bench prints the swings, flips and wrong decisions as
   rows, so a recurrence fails CI.
+
+Edge kick of the first integrator
+  With the loop working, the dc runs still show x1 leaving VCM +- 0.30 V for a few tens of
+  nanoseconds at the start of phi2d: at tt with vin = 0.24 V, x1 falls from 0.01 V to
+  -0.37 V about VCM within 5 ns and is back within about 40 ns, and 0.32 to 0.33 V show at
+  vin = 0.03 V at tt and at both ss corners. The reference switch steps the bottom plate of
+  Cs1 by up to 0.54 V through its on-resistance (about 10 ns with Cs1), and the summing
+  node follows by Cs1/(Cs1 + C at the summing node), about 0.7. At that speed the Miller
+  path is held off by Rc (Rc Cc is about 20 ns), so the output follows the summing node
+  through Ci1. The op-amp then settles within the phase: the integrator states at the ends
+  of the phases stay within 0.21 V of VCM (x1) and 0.13 V (x2) at 0.8 of full scale, as the
+  plan's loop predicts, and the fitted per-cycle steps match the capacitor ratios to four
+  digits. The dc bench prints both figures: x1_swing_v and x2_swing_v from the whole
+  waveform, and x1_settled_v and x2_settled_v at the ends of the phases. The rows on the
+  settled states hold. The row on x1's waveform misses and stays open in signoff/pending,
+  with this cause, until a change (a slower reference edge, or a stiffer output at the
+  kick) has been tried.
+
+Input capacitance missing from the op-amp's load
+  The ota bench drives the op-amp's inverting gate through the injection source, so the
+  summing node of its load network lacked the gate of the input device. With the first
+  cut's 40 um2 pair that was small, but the 400 um2 pair sized for noise puts about 0.78 pF
+  on the summing node (Cgb + Cgs/2 at tt). With it the integrating-phase load is 2.14 pF
+  rather than 1.68 pF at tt, the load pole falls, and the pole-zero ratio rose to 1.45 at tt
+  and 1.64 at ff, with 55.3 degrees of phase margin at ff. The bench now places a cap_cmim
+  of that size on the summing node, and the op-amp was retuned for the heavier load: Cc
+  from 0.35 to 0.42 pF (Cc/CL 0.19) and XM9 from 9.3 to 9.7 um, which gives a ratio of 0.74
+  to 1.33 and a margin of 62 degrees or more over the corners on the schematic. The dc runs
+  had always simulated the real gate, so only the bench's figures moved.
