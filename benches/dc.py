@@ -3,8 +3,6 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from meissa import measure, modulator, spice  # noqa: E402
@@ -26,12 +24,11 @@ def main():
     strobes = modulator.decision_strobes(data, vdd, first, COUNTED)
     power = modulator.mean_power(data, vdd, strobes[0], strobes[-1])
 
-    # start-up: test-pin current within 2 % of its final value, from VDD up
+    # start-up: test-pin current, averaged over each clock period, within 2 % of its final
+    # value, counted from the end of the VDD ramp
     time = measure.column(data, "time")
     test = -measure.column(data, "i(vtest)")
-    final = np.mean(test[(time >= strobes[0]) & (time <= strobes[-1])])
-    outside = np.flatnonzero(np.abs(test - final) > 0.02 * abs(final))
-    startup = max(time[outside[-1]] - RAMP, 0.0) if outside.size else 0.0
+    startup = max(measure.settling_time(time, test, modulator.PERIOD, strobes[0]) - RAMP, 0.0)
 
     print(f"counted cycles: {COUNTED}, ones: {int(bits.sum())}")
     print(f"density = {density:.6f}")

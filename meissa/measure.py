@@ -510,3 +510,35 @@ def noise_total(log, name="inoise_total"):
     if not (math.isfinite(value) and value > 0):
         raise ValueError(f"{name} = {value!r} is not a positive noise")
     return value
+
+
+def settling_time(times, values, period, final_from, tolerance=0.02):
+    """Time from the start of the record to the end of the last clock period whose mean
+    value lies more than tolerance (relative) from the final value.
+
+    Averaging over whole periods keeps the clock's own ripple out of the figure.  The
+    final value is the mean over the periods that start at or after final_from.
+    Returns 0 when every period is within tolerance.
+    """
+    times = finite_vector(times, "times")
+    values = finite_vector(values, "values")
+    period = positive(period, "period")
+    if times.size != values.size:
+        raise ValueError(f"times ({times.size}) and values ({values.size}) differ in length")
+    count = int((times[-1] - times[0]) // period)
+    if count < 2:
+        raise ValueError("the record holds fewer than two clock periods")
+    starts = times[0] + period * np.arange(count)
+    means = []
+    for start in starts:
+        inside = (times >= start) & (times <= start + period)
+        if np.sum(inside) < 2:
+            raise ValueError(f"no samples in the period from {start:.6g} s")
+        means.append(np.trapezoid(values[inside], times[inside]) / (times[inside][-1] - times[inside][0]))
+    means = np.array(means)
+    late = starts >= final_from
+    if not np.any(late):
+        raise ValueError(f"no whole period starts after {final_from:.6g} s")
+    final = float(np.mean(means[late]))
+    outside = np.flatnonzero(np.abs(means - final) > tolerance * abs(final))
+    return float(starts[outside[-1]] + period - times[0]) if outside.size else 0.0

@@ -145,3 +145,24 @@ def test_settled_states_are_read_at_both_phase_ends():
     phase_end = 4 * PERIOD + PERIOD / 2
     data["x1"] = np.where((time > phase_end - 200e-9) & (time < phase_end), VCM + 0.25, data["x1"])
     assert loop_health(data, VDD, 2, 8)["x1_settled_v"] == pytest.approx(0.25, abs=1e-9)
+
+
+def test_settling_ignores_the_clock_ripple():
+    from meissa.measure import settling_time
+    time = np.arange(0, 100 * PERIOD, 5e-9)
+    # rises with a 3-period time constant, with 5 % ripple at the clock
+    level = 1e-6 * (1 - np.exp(-time / (3 * PERIOD)))
+    ripple = 0.05e-6 * np.sin(2 * np.pi * time / PERIOD)
+    settled = settling_time(time, level + ripple, PERIOD, 50 * PERIOD)
+    # within 2 % after about ln(50) = 3.9 time constants
+    assert 11 * PERIOD < settled < 14 * PERIOD
+    assert settling_time(time, 1e-6 + ripple, PERIOD, 50 * PERIOD) == 0.0
+
+
+def test_settling_needs_a_final_span():
+    from meissa.measure import settling_time
+    time = np.arange(0, 10 * PERIOD, 5e-9)
+    with pytest.raises(ValueError):
+        settling_time(time, np.ones_like(time), PERIOD, 20 * PERIOD)
+    with pytest.raises(ValueError):
+        settling_time(time[:10], np.ones(10), PERIOD, 0.0)
