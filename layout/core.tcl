@@ -3,76 +3,86 @@
 # ---- sizes ---------------------------------------------------------------------
 # One line a device: model, finger width and length (um), fingers, drain gate source.
 # Every finger is drawn as its own unit, and parallel units merge again in LVS.
-# Names starting with D are dummies, with every terminal on the rail.
+# Names starting with D are dummies, with every terminal on the tie net of their segment.
 set sizes {
     MN1   nmos  0.5   4     22  nbias    nbias    VSS
     MN2   nmos  0.5   4     88  ndrain   nbias    rsource
+    MCN   nmos  0.5   4     22  pcasn    nbias    VSS
+    MS2   nmos  0.5   4     16  kick     nbias    VSS
     MT0   nmos  0.5   4     14  trimsum  nbias    VSS
     MT8   nmos  0.5   4      8  seg8     nbias    VSS
     MT4   nmos  0.5   4      4  seg4     nbias    VSS
     MT2   nmos  0.5   4      2  seg2     nbias    VSS
     MT1   nmos  0.5   4      1  seg1     nbias    VSS
-    MS2   nmos  0.5   4     16  kick     nbias    VSS
-    MCN   nmos  0.5   4      2  pcas     nbias    VSS
-    MCL   nmos  0.5   4      2  nstack   nstack   VSS
     MN2C  nmos  2     1      1  pbias    ncas     ndrain
+    MCNC  nmos  1     1      1  pcas     ncas     pcasn
+    MCU   nmos  2     1      1  ncas     ncas     nres
     MTC   nmos  2     1      1  mirror   ncas     trimsum
-    MCU   nmos  0.15  8      1  ncas     ncas     nstack
     MS3   nmos  0.15  0.13   1  pbias    kick     VSS
     MS4   nmos  0.15  0.13   1  pcas     kick     VSS
     MW8   nmos  0.15  0.13   1  trimsum  TRIM3    seg8
     MW4   nmos  0.15  0.13   1  trimsum  TRIM2    seg4
     MW2   nmos  0.15  0.13   1  trimsum  TRIM1    seg2
     MW1   nmos  0.15  0.13   1  trimsum  TRIM0    seg1
-    MP3   pmos  0.5   8     11  p3       pbias    VDD
-    MP4   pmos  0.5   8     11  p4       pbias    VDD
-    MP3C  pmos  1     1      1  pbias    pcas     p3
-    MP4C  pmos  1     1      1  nbias    pcas     p4
-    MCP   pmos  0.15  32     1  pcas     pcas     VDD
-    MCS   pmos  0.5   8      1  ncas     pbias    VDD
+    MP3   pmos  0.5   16     6  p3       pbias    VDD
+    MP4   pmos  0.5   16     6  p4       pbias    VDD
+    MCS   pmos  0.5   16     6  ncas     pbias    VDD
+    MQ    pmos  0.5   16     6  pq       mirror   VDD
+    MO1   pmos  0.5   16    12  po1      mirror   VDD
+    MO2   pmos  0.5   16    12  po2      mirror   VDD
+    MO3   pmos  0.5   16    12  po3      mirror   VDD
+    MCP   pmos  2.3   16     1  pcas     pcas     VDD
+    MP3C  pmos  8     1      1  pbias    pcas     p3
+    MP4C  pmos  8     1      1  nbias    pcas     p4
+    MQC   pmos  8     1      1  mirror   pcas     pq
+    MO1C  pmos  8     1      2  IB1      pcas     po1
+    MO2C  pmos  8     1      2  IB2      pcas     po2
+    MO3C  pmos  8     1      2  ITEST    pcas     po3
     MS1   pmos  0.15  120    1  kick     VSS      VDD
-    MQ    pmos  5.5   8      1  pq       mirror   VDD
-    MQC   pmos  1     1      1  mirror   pcas     pq
-    MO1   pmos  5.5   8      2  po1      mirror   VDD
-    MO2   pmos  5.5   8      2  po2      mirror   VDD
-    MO3   pmos  5.5   8      2  po3      mirror   VDD
-    MO1C  pmos  2     1      1  IB1      pcas     po1
-    MO2C  pmos  2     1      1  IB2      pcas     po2
-    MO3C  pmos  2     1      1  ITEST    pcas     po3
-    MB    nmos  4     2      1  IB1      IB1      VSS
-    M5    nmos  4     2      1  TAIL     IB1      VSS
-    M7    nmos  4     2      8  OUT      IB1      VSS
-    M8    nmos  4     2      1  G9       IB1      VSS
-    M1    nmos  2     10     2  D1       INN      TAIL
-    M2    nmos  2     10     2  N1       INP      TAIL
-    M3    pmos  2     3      2  D1       D1       VDD
-    M4    pmos  2     3      2  N1       D1       VDD
-    M6    pmos  5     0.5    8  OUT      N1       VDD
-    M13   pmos  5     0.5    1  G13      G13      VDD
-    M11   pmos  5     0.5    2  G9       G9       G13
-    M9    pmos  7     1      1  N1       G9       NC
-    DN4   nmos  0.5   4      0  VSS      VSS      VSS
-    DN2   nmos  4     2      0  VSS      VSS      VSS
-    DN10  nmos  2     10     0  VSS      VSS      VSS
-    DP3   pmos  2     3      0  VDD      VDD      VDD
-    DP05  pmos  5     0.5    0  VDD      VDD      VDD
-    DP8   pmos  0.5   8      0  VDD      VDD      VDD
-    DP8W  pmos  5.5   8      0  VDD      VDD      VDD
+    MB    nmos  4     16     1  IB1      IB1      VSS
+    M5    nmos  4     16     2  TAIL     IB1      VSS
+    M7    nmos  4     16     8  OUT      IB1      VSS
+    M8    nmos  4     16     1  G9       IB1      VSS
+    M1    nmos  10    10     4  D1       INN      TAIL
+    M2    nmos  10    10     4  N1       INP      TAIL
+    M3    pmos  10    16     6  D1       D1       VDD
+    M4    pmos  10    16     6  N1       D1       VDD
+    M6    pmos  5     1      8  OUT      N1       VDD
+    M13   pmos  5     1      1  G13      G13      VDD
+    M11   pmos  5     1      4  G9       G9       G13
+    M9    pmos  4.65  1      2  N1       G9       NC
+    DN4   nmos  0.5   4      0  -        -        -
+    DN16  nmos  4     16     0  -        -        -
+    DN10  nmos  10    10     0  -        -        -
+    DP16  pmos  10    16     0  -        -        -
+    DPU   pmos  0.5   16     0  -        -        -
+    DP1   pmos  5     1      0  -        -        -
 }
 
-# Nine straight segments in series have the resistance of the schematic's rppd
-# (w 0.5, l 18, eight bends) within 0.01 % in ngspice at tt, because each segment's heads
-# add what its bend would have.
-set resistor {w 0.5 l 18.4 segments 9 top rsource bottom VSS}
+# Straight segments in series have the resistance of the schematic's rppd (w 0.5, l 18,
+# one bend fewer than segments) within 0.01 % in ngspice at tt, because each segment's
+# heads add what its bend would have. XR and XRN share the segment, so their ratio holds.
+set resistors {
+    XR   {w 0.5 l 18.4 segments 9  top rsource bottom VSS}
+    XRN  {w 0.5 l 18.4 segments 41 top nres    bottom VSS}
+}
 set capacitor {w 15.2 l 15.2 top OUT bottom NC}
 
 set ports {VDD VSS INP INN OUT TRIM3 TRIM2 TRIM1 TRIM0 IB2 ITEST}
 
 # ---- floorplan -------------------------------------------------------------------
-# Rows from the bottom up: kind (nmos, pmos or a well net), then units left to right.
+# Rows from the bottom up. A row holds segments left to right: name, tie net (VSS for
+# NMOS, VDD or a well's own net for PMOS, none), orientation and units.
+#   up      gates, drains and sources leave upwards, tie strip below
+#   down    the units are flipped and leave downwards, tie strip above
+#   split   gates leave upwards, drains and sources downwards, tie strip below
+#   pair    two lines of units {lower upper} about one tie strip: the lower line
+#           leaves downwards, the upper upwards
+# A terminal on the segment's tie net goes straight to its strip.
 
-# The beta multiplier's NMOS and the trim segments share one array of unit fingers,
-# each device spread evenly over it, folded into rows that alternate direction.
+# The bias NMOS array is point-symmetric about its centre: the unit at (row, column) has
+# its like at (6 - row, 25 - column). The trim segments fill the middle row, with a dummy
+# opposite XMT1's single unit, and XMT0 stands next to XMN1 in the rows beside it.
 proc spread {counts} {
     set total 0
     foreach {name count} $counts {incr total $count}
@@ -82,58 +92,68 @@ proc spread {counts} {
             lappend slots [list [expr {($k + 0.5) * $total / double($count)}] $name]
         }
     }
-    set order {}
-    foreach slot [lsort -real -index 0 $slots] {lappend order [lindex $slot 1]}
-    return $order
+    return [lmap slot [lsort -real -index 0 $slots] {lindex $slot 1}]
 }
+set outer [concat DN4 [spread {MN2 11 MCN 5 MS2 8}] DN4]
+set next [spread {MN2 20 MCN 6}]
+set inner [spread {MN2 13 MN1 6 MT0 7}]
+set half {MN1 MN1 MN1 MN1 MN1 MT8 MT8 MT8 MT8 MT4 MT4 MT2 MT1}
+set middle [concat $half [lreverse [lreplace $half end end DN4]]]
+set array_rows [list $outer $next $inner $middle [lreverse $inner] [lreverse $next] [lreverse $outer]]
+set array_rows [lmap row $array_rows {concat DN4 $row DN4}]
 
-proc fold {units per_row dummy} {
-    set rows {}
-    set reverse 0
-    for {set start 0} {$start < [llength $units]} {incr start $per_row} {
-        set row [lrange $units $start [expr {$start + $per_row - 1}]]
-        if {$reverse} {set row [lreverse $row]}
-        lappend rows [concat $dummy $row $dummy]
-        set reverse [expr {!$reverse}]
-    }
-    return $rows
+# bias PMOS array: the pbias mirrors, then the output mirror with XMQ in its middle line
+set pmos_rows {
+    {MP3 MP4 MCS MCS MP4 MP3}
+    {MP4 MCS MP3 MP3 MCS MP4}
+    {MCS MP3 MP4 MP4 MP3 MCS}
+    {MO1 MO2 MO3 MO3 MO2 MO1}
+    {MO2 MO3 MO1 MO1 MO3 MO2}
+    {MO3 MO1 MO2 MO2 MO1 MO3}
+    {MQ  MQ  MQ  MQ  MQ  MQ}
+    {MO3 MO1 MO2 MO2 MO1 MO3}
+    {MO2 MO3 MO1 MO1 MO3 MO2}
+    {MO1 MO2 MO3 MO3 MO2 MO1}
 }
+set pmos_rows [lmap row $pmos_rows {concat DPU $row DPU}]
 
-proc alternate {first second count} {
-    set row {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend row [expr {$k % 2 ? $second : $first}]
-    }
-    return $row
-}
-
-set array [spread {MN2 88 MN1 22 MT0 14 MT8 8 MT4 4 MT2 2 MT1 1}]
-
-set floorplan {}
-foreach row [fold $array 24 DN4] {lappend floorplan [list nmos $row]}
-lappend floorplan [list nmos [concat DN4 MCL [lrepeat 8 MS2] MCN MCN [lrepeat 8 MS2] MCL DN4]]
-lappend floorplan {nmos {MN2C MTC MCU MS3 MS4 MW8 MW4 MW2 MW1 RES}}
-lappend floorplan {nmos {DN2 M7 M7 M7 M7 M5 MB M8 M7 M7 M7 M7 DN2}}
-lappend floorplan {nmos {DN10 M1 M2 M2 M1 DN10}}
-lappend floorplan {pmos {DP3 M3 M4 M4 M3 DP3}}
-lappend floorplan {pmos {DP05 M6 M6 M6 M6 M13 M6 M6 M6 M6 DP05}}
-lappend floorplan {G13 {M11 M11}}
-lappend floorplan {N1 {M9}}
-lappend floorplan [list pmos [concat DP8 [alternate MP3 MP4 11] DP8]]
-lappend floorplan [list pmos [concat DP8 [alternate MP4 MP3 11] DP8]]
-lappend floorplan {pmos {DP8W MO1 MO2 MO3 MQ MO3 MO2 MO1 DP8W}}
-lappend floorplan {pmos {MP3C MP4C MQC MO1C MO2C MO3C MCS MCP}}
-lappend floorplan {pmos {MS1}}
-lappend floorplan {none {CAP}}
+set floorplan [list \
+    [list {start VDD up {MS1}}] \
+    [list [list array1 VSS pair [list [lindex $array_rows 0] [lindex $array_rows 1]]]] \
+    [list [list array2 VSS pair [list [lindex $array_rows 2] [lindex $array_rows 3]]]] \
+    [list [list array3 VSS pair [list [lindex $array_rows 4] [lindex $array_rows 5]]]] \
+    [list [list array4 VSS down [lindex $array_rows 6]]] \
+    [list {cascode VSS split {MN2C MTC MCU MCNC}} \
+          {switch VSS split {MS3 MS4 MW8 MW4 MW2 MW1}} \
+          {resistor none split {XR XRN}}] \
+    [list [list pmirror1 VDD pair [list [lindex $pmos_rows 0] [lindex $pmos_rows 1]]]] \
+    [list [list pmirror2 VDD pair [list [lindex $pmos_rows 2] [lindex $pmos_rows 3]]]] \
+    [list [list pmirror3 VDD pair [list [lindex $pmos_rows 4] [lindex $pmos_rows 5]]]] \
+    [list [list pmirror4 VDD pair [list [lindex $pmos_rows 6] [lindex $pmos_rows 7]]]] \
+    [list [list pmirror5 VDD pair [list [lindex $pmos_rows 8] [lindex $pmos_rows 9]]]] \
+    [list {well3 p3 up {MP3C}} {well4 p4 up {MP4C}} {wellq pq up {MQC}} \
+          {wello1 po1 up {MO1C MO1C}} {wello2 po2 up {MO2C MO2C}} {wello3 po3 up {MO3C MO3C}} \
+          {gate VDD up {MCP}}] \
+    [list {sinks VSS pair {{DN16 M7 M7 M5 MB M7 M7 DN16} {DN16 M7 M7 M8 M5 M7 M7 DN16}}}] \
+    [list {input VSS pair {{DN10 M1 M2 M2 M1 DN10} {DN10 M2 M1 M1 M2 DN10}}} \
+          {miller none split {CAP}} \
+          {replica G13 down {M11 M11 M11 M11}} {nulling N1 down {M9 M9}}] \
+    [list {stage VDD up {DP1 M6 M6 M6 M6 M13 M6 M6 M6 M6 DP1}}] \
+    [list {mirror VDD pair {{DP16 M3 M4 M4 M3 M3 M4 DP16} {DP16 M4 M3 M3 M4 M4 M3 DP16}}}] \
+]
 
 # ---- drawing rules (um) ----------------------------------------------------------
-set pitch 0.6          ;# metal3 tracks and metal4 spines
+set pitch 0.6          ;# metal3 tracks and metal4 links
 set wire 0.3           ;# their width
 set stub 0.2           ;# metal2 drops from a terminal to its track
 set margin 0.7         ;# channel edge to the nearest track
+set empty_channel 1.2
+set track_gap 1.0      ;# least gap between two tracks on one level
 set unit_gap 0.5
 set tie_gap 0.6
-set left_pad 1.6       ;# room at a row's left end for its tie's drop
+set left_pad 1.6       ;# room at a segment's left end for its tie's drop
+set right_pad 0.6
+set well_gap 3.0       ;# between segments of different wells (NW.b1 with the wells' margin)
 
 # ---- helpers ---------------------------------------------------------------------
 proc snap {value} {return [expr {round($value * 200.0) / 200.0}]}
@@ -154,304 +174,565 @@ proc label_point {name} {
     return [list [snap $x1] [snap $y1]]
 }
 
+proc segment_field {segment field} {
+    return [lindex $segment [lsearch -exact {name tie orient units} $field]]
+}
+
 # ---- device table ----------------------------------------------------------------
 array set device {}
 foreach {name model w l fingers drain gate source} $sizes {
     set device($name) [list $model $w $l $fingers $drain $gate $source]
 }
 
+proc segment_lines {segment} {
+    set units [segment_field $segment units]
+    if {[segment_field $segment orient] eq "pair"} {return $units}
+    return [list $units]
+}
+
 # count the units in the floorplan against the table, so that a resize cannot drop a finger
+array set placed {}
+foreach row $floorplan {
+    foreach segment $row {
+        foreach line [segment_lines $segment] {
+            foreach unit $line {incr placed($unit)}
+        }
+    }
+}
 foreach {name model w l fingers drain gate source} $sizes {
     if {[string index $name 0] eq "D"} continue
-    set placed 0
-    foreach row $floorplan {
-        foreach unit [lindex $row 1] {if {$unit eq $name} {incr placed}}
-    }
-    if {$placed != $fingers} {
-        puts stderr "core.tcl: $name has $fingers fingers in the table and $placed in the floorplan"
+    set count [expr {[info exists placed($name)] ? $placed($name) : 0}]
+    if {$count != $fingers} {
+        puts stderr "core.tcl: $name has $fingers fingers in the table and $count in the floorplan"
         exit 1
     }
 }
 
-# ---- terminals of each row (net, direction, layer) ---------------------------------
-proc unit_terminals {unit} {
-    global device resistor capacitor
-    if {$unit eq "RES"} {
-        return [list [list [dict get $resistor top] up 2] [list [dict get $resistor bottom] down 2] \
-                    [list VSS down 2]]
-    }
+# ---- footprints ------------------------------------------------------------------
+# Each kind of unit is generated once in a scratch cell for its size and label offsets.
+proc generate {unit instance} {
+    global device resistors capacitor
     if {$unit eq "CAP"} {
-        return [list [list [dict get $capacitor top] up 4] [list [dict get $capacitor bottom] down 4]]
+        magic::gencell sg13g2::cap_cmim $instance w [dict get $capacitor w] l [dict get $capacitor l]
+    } elseif {[dict exists $resistors $unit]} {
+        set spec [dict get $resistors $unit]
+        magic::gencell sg13g2::rppd $instance w [dict get $spec w] l [dict get $spec l] \
+            nx [dict get $spec segments] bar 0
+    } else {
+        lassign $device($unit) model w l
+        # On a short or narrow gate the generator's poly contact comes within 0.16 um of the
+        # drain and source metal, so it is moved up.
+        set extra [expr {$l < 0.45 || $w < 0.3 ? {gate_to_polycont 0.36} : {}}]
+        magic::gencell sg13g2::sg13_lv_$model $instance w $w l $l nf 1 topc 1 botc 0 {*}$extra
     }
-    lassign $device($unit) model w l fingers drain gate source
-    return [list [list $drain down 2] [list $source down 2] [list $gate up 2]]
 }
 
-proc tie_net {kind} {
-    switch -- $kind {
-        nmos {return VSS}
-        pmos {return VDD}
-        none {return ""}
-        default {return $kind}
-    }
+proc footprint_key {unit} {
+    global device
+    if {[info exists device($unit)]} {return [lrange $device($unit) 0 2]}
+    return $unit
 }
 
-# nets that leave each row downwards and upwards
-set row_count [llength $floorplan]
-for {set r 0} {$r < $row_count} {incr r} {
-    lassign [lindex $floorplan $r] kind units
-    set down {}
-    set up {}
-    set tie [tie_net $kind]
-    if {$tie ne ""} {lappend down $tie}
-    foreach unit $units {
-        foreach terminal [unit_terminals $unit] {
-            lassign $terminal net direction layer
-            if {$direction eq "down"} {lappend down $net} else {lappend up $net}
+proc unit_pins {unit} {
+    global resistors
+    if {$unit eq "CAP"} {return {C1}}
+    if {[dict exists $resistors $unit]} {
+        set pins {B}
+        for {set k 0} {$k < [dict get $resistors $unit segments]} {incr k} {lappend pins R1_$k R2_$k}
+        return $pins
+    }
+    return {D S G}
+}
+
+cellname create scratch
+load scratch
+array set footprint {}
+set probe 0
+foreach row $floorplan {
+    foreach segment $row {
+        foreach line [segment_lines $segment] {
+            foreach unit $line {
+                set key [footprint_key $unit]
+                if {[info exists footprint($key)]} continue
+                set instance probe_[incr probe]
+                box values 0 0 0 0
+                generate $unit $instance
+                select cell $instance
+                lassign [box values] bx1 by1 bx2 by2
+                select clear
+                set pins {}
+                foreach pin [unit_pins $unit] {
+                    lassign [label_point $instance/$pin] px py
+                    dict set pins $pin [list [expr {$px - $bx1}] [expr {$py - $by1}]]
+                }
+                set footprint($key) [list [expr {-$bx1}] [expr {-$by1}] [expr {$bx2 - $bx1}] [expr {$by2 - $by1}] $pins]
+            }
         }
     }
-    set row_down($r) [lsort -unique $down]
-    set row_up($r) [lsort -unique $up]
 }
 
-# Channel c lies below row c: the gates of row c-1 on its lower tracks, the drains and
-# sources of row c on its upper tracks. A net with tracks in several channels, and every
-# port, gets a metal4 spine at the left edge that joins its tracks.
-for {set c 0} {$c <= $row_count} {incr c} {
-    set lower [expr {$c > 0 ? $row_up([expr {$c - 1}]) : {}}]
-    set upper [expr {$c < $row_count ? $row_down($c) : {}}]
-    set channel_tracks($c) {}
-    foreach net $lower {lappend channel_tracks($c) [list $net lower]}
-    foreach net $upper {lappend channel_tracks($c) [list $net upper]}
+# the capacitor's top plate leaves through a TopMetal1 strap above its edge
+set cap_strap 2.7
+
+proc unit_size {unit} {
+    global footprint cap_strap
+    lassign $footprint([footprint_key $unit]) ox oy width height
+    if {$unit eq "CAP"} {set height [expr {$height + $cap_strap}]}
+    return [list $width $height]
 }
 
-array set track_count {}
-for {set c 0} {$c <= $row_count} {incr c} {
-    foreach track $channel_tracks($c) {
-        set net [lindex $track 0]
-        if {![info exists track_count($net)]} {set track_count($net) 0}
-        incr track_count($net)
+proc pin_offset {unit pin flipped} {
+    global footprint
+    lassign $footprint([footprint_key $unit]) ox oy width height pins
+    lassign [dict get $pins $pin] px py
+    if {$flipped} {set py [expr {$height - $py}]}
+    return [list $px $py]
+}
+
+# ---- placement in x and the terminals --------------------------------------------
+# Each terminal is: row, net, x, offset above the row's base or the line's base, the
+# channel and group it goes to (or "tie"), metal level.
+proc tie_height {tie} {
+    if {$tie eq "none"} {return 0.0}
+    if {$tie eq "VSS"} {return 0.6}
+    return 1.0
+}
+
+proc is_well {tie} {expr {$tie ne "VSS" && $tie ne "none"}}
+
+proc unit_nets {unit tie} {
+    global device resistors capacitor
+    if {[info exists device($unit)]} {
+        lassign $device($unit) model w l fingers drain gate source
+        if {[string index $unit 0] eq "D"} {return [list D $tie S $tie G $tie]}
+        return [list D $drain S $source G $gate]
+    }
+    if {$unit eq "CAP"} {return [list C1 [dict get $capacitor top] C2 [dict get $capacitor bottom]]}
+    set spec [dict get $resistors $unit]
+    set last [expr {[dict get $spec segments] - 1}]
+    return [list R1_0 [dict get $spec top] R2_$last [dict get $spec bottom] B VSS]
+}
+
+set row_count [llength $floorplan]
+set placements {}      ;# row, segment index, line, unit, x, flipped
+set segments_x {}      ;# row, segment index, x1, x2
+set x_right 0.0
+for {set r 0} {$r < $row_count} {incr r} {
+    set x 0.0
+    set previous ""
+    set s 0
+    foreach segment [lindex $floorplan $r] {
+        set tie [segment_field $segment tie]
+        if {$previous ne ""} {
+            set same [expr {$previous eq $tie && $tie ne "none"}]
+            set wells [expr {[is_well $previous] || [is_well $tie]}]
+            set x [expr {$x + ($wells && !$same ? $well_gap : 1.0)}]
+        }
+        set x1 $x
+        set lines [segment_lines $segment]
+        set widest $x1
+        foreach line $lines index [lrange {0 1} 0 [expr {[llength $lines] - 1}]] {
+            set ux [expr {$x1 + $left_pad}]
+            set flipped [expr {[segment_field $segment orient] eq "down" ||
+                               ([segment_field $segment orient] eq "pair" && $index == 0)}]
+            foreach unit $line {
+                lappend placements [list $r $s $index $unit $ux $flipped]
+                lassign [unit_size $unit] width height
+                set ux [expr {$ux + $width + $unit_gap}]
+            }
+            set widest [expr {max($widest, $ux - $unit_gap + $right_pad)}]
+        }
+        lappend segments_x [list $r $s $x1 $widest]
+        set x $widest
+        set previous $tie
+        incr s
+    }
+    set x_right [expr {max($x_right, $x)}]
+}
+
+# heights of each segment's lines and tie, measured from the row's base
+proc segment_layout {segment} {
+    global tie_gap
+    set tie [segment_field $segment tie]
+    set orient [segment_field $segment orient]
+    set heights {}
+    foreach line [segment_lines $segment] {
+        set tallest 0.0
+        foreach unit $line {set tallest [expr {max($tallest, [lindex [unit_size $unit] 1])}]}
+        lappend heights $tallest
+    }
+    set strip [tie_height $tie]
+    set gap [expr {$tie eq "none" ? 0.0 : $tie_gap}]
+    switch -- $orient {
+        down {
+            set lines [list 0.0]
+            set y_tie [expr {[lindex $heights 0] + $gap}]
+            set top [expr {$y_tie + $strip}]
+        }
+        pair {
+            set y_tie [expr {[lindex $heights 0] + $gap}]
+            set lines [list 0.0 [expr {$y_tie + $strip + $gap}]]
+            set top [expr {[lindex $lines 1] + [lindex $heights 1]}]
+        }
+        default {
+            set y_tie 0.0
+            set lines [list [expr {$strip + $gap}]]
+            set top [expr {[lindex $lines 0] + [lindex $heights 0]}]
+        }
+    }
+    return [list $lines $heights $y_tie $strip $top]
+}
+
+set terminals {}
+foreach placement $placements {
+    lassign $placement r s index unit ux flipped
+    set segment [lindex $floorplan $r $s]
+    set tie [segment_field $segment tie]
+    set orient [segment_field $segment orient]
+    lassign [segment_layout $segment] lines heights y_tie strip
+    set base [lindex $lines $index]
+    foreach {pin net} [unit_nets $unit $tie] {
+        if {$pin eq "C2"} {
+            # the bottom plate comes down in the capacitor's lower right corner
+            set px [expr {[lindex [unit_size CAP] 0] - 0.3}]
+            set py 0.3
+        } else {
+            lassign [pin_offset $unit $pin $flipped] px py
+        }
+        # The gate's metal2 pad runs the whole gate, 0.2 um from the drain and source
+        # columns, so a drop that passes it keeps 0.03 um further out.
+        if {$pin eq "D"} {set px [expr {$px - 0.03}]}
+        if {$pin eq "S"} {set px [expr {$px + 0.03}]}
+        set layer [expr {$unit eq "CAP" ? 4 : 2}]
+        if {$net eq $tie} {
+            set target tie
+        } elseif {$orient eq "up" || ($orient eq "pair" && $index == 1) ||
+                  ($orient eq "split" && $pin in {G C1 R1_0})} {
+            set target [list [expr {$r + 1}] lower]
+        } else {
+            set target [list $r upper]
+        }
+        lappend terminals [list $r $s $net [expr {$ux + $px}] [expr {$base + $py}] $target $layer $unit]
     }
 }
-set spines {}
-foreach net [lsort [array names track_count]] {
-    if {$track_count($net) > 1 || [lsearch -exact $ports $net] >= 0} {lappend spines $net}
-}
-set x_spine0 1.0
-array set spine_x {}
-set k 0
-foreach net $spines {
-    set spine_x($net) [expr {$x_spine0 + $k * $pitch}]
-    incr k
-}
-set x_left [expr {$x_spine0 + [llength $spines] * $pitch + 1.0}]
 
-# ---- placement -------------------------------------------------------------------
+# each tie strip's own drop: down through a pair's lower line, else to the channel it faces
+foreach entry $segments_x {
+    lassign $entry r s x1 x2
+    set segment [lindex $floorplan $r $s]
+    set tie [segment_field $segment tie]
+    if {$tie eq "none"} continue
+    lassign [segment_layout $segment] lines heights y_tie strip
+    set target [expr {[segment_field $segment orient] eq "down" ? [list [expr {$r + 1}] lower] : [list $r upper]}]
+    lappend terminals [list $r $s $tie [expr {$x1 + 0.4}] [expr {$y_tie + $strip / 2.0}] $target 2 TIE]
+}
+
+# ---- tracks and links ------------------------------------------------------------
+# A net's terminals in one channel and group share a metal3 track. A net with tracks
+# in several places gets one metal4 link, placed where its tracks need the least
+# extension and no other link runs.
+array set span {}
+foreach terminal $terminals {
+    lassign $terminal r s net x y target
+    if {$target eq "tie"} continue
+    set key [join [list {*}$target $net] ,]
+    if {![info exists span($key)]} {set span($key) [list $x $x]}
+    lassign $span($key) a b
+    set span($key) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}
+
+array set net_keys {}
+foreach key [lsort [array names span]] {
+    lappend net_keys([lindex [split $key ,] 2]) $key
+}
+
+# Metal4 is kept clear around the capacitor, whose plates come down on it
+set blocked {}
+foreach placement $placements {
+    lassign $placement r s index unit ux
+    if {$unit eq "CAP"} {
+        lassign [unit_size $unit] width
+        lappend blocked [list [expr {$ux - 1.0}] [expr {$ux + $width + 1.0}] $r [expr {$r + 1}]]
+    }
+}
+
+proc link_cost {keys x} {
+    global span
+    set cost 0.0
+    foreach key $keys {
+        lassign $span($key) a b
+        set cost [expr {$cost + max(0.0, $a - $x) + max(0.0, $x - $b)}]
+    }
+    return $cost
+}
+
+proc link_free {x c1 c2} {
+    global links blocked pitch
+    foreach {net link} [array get links] {
+        lassign $link lx lc1 lc2
+        if {abs($lx - $x) < $pitch - 1e-6 && $lc1 <= $c2 && $c1 <= $lc2} {return 0}
+    }
+    foreach block $blocked {
+        lassign $block bx1 bx2 bc1 bc2
+        if {$x > $bx1 && $x < $bx2 && $bc1 <= $c2 && $c1 <= $bc2} {return 0}
+    }
+    return 1
+}
+
+array set links {}
+set linked {}
+foreach net [array names net_keys] {
+    if {[llength $net_keys($net)] > 1} {lappend linked [list $net [llength $net_keys($net)]]}
+}
+# nets with the most tracks choose first
+foreach entry [lsort -integer -decreasing -index 1 $linked] {
+    set net [lindex $entry 0]
+    set keys $net_keys($net)
+    set channels [lmap key $keys {lindex [split $key ,] 0}]
+    set c1 [tcl::mathfunc::min {*}$channels]
+    set c2 [tcl::mathfunc::max {*}$channels]
+    set candidates {}
+    foreach key $keys {
+        lassign $span($key) a b
+        foreach x [list $a $b [expr {($a + $b) / 2.0}]] {
+            foreach shift {0 0.6 -0.6 1.2 -1.2 1.8 -1.8 2.4 -2.4 3.0 -3.0 3.6 -3.6 4.2 -4.2} {
+                set candidate [snap [expr {$x + $shift}]]
+                lappend candidates [list $candidate [link_cost $keys $candidate]]
+            }
+        }
+    }
+    set chosen ""
+    foreach candidate [lsort -real -index 1 $candidates] {
+        set x [lindex $candidate 0]
+        if {$x > 0.5 && [link_free $x $c1 $c2]} {
+            set chosen $x
+            break
+        }
+    }
+    if {$chosen eq ""} {
+        puts stderr "core.tcl: no place for the link of $net"
+        exit 1
+    }
+    set links($net) [list $chosen $c1 $c2]
+    foreach key $keys {
+        lassign $span($key) a b
+        set span($key) [list [expr {min($a, $chosen)}] [expr {max($b, $chosen)}]]
+    }
+}
+
+# tracks that do not overlap share a level
+array set level {}
+array set level_count {}
+for {set c 0} {$c <= $row_count} {incr c} {
+    foreach group {lower upper} {
+        set keys {}
+        foreach key [array names span] {
+            lassign [split $key ,] kc kg
+            if {$kc == $c && $kg eq $group} {lappend keys [list $key {*}$span($key)]}
+        }
+        set ends {}
+        foreach entry [lsort -real -index 1 $keys] {
+            lassign $entry key a b
+            set chosen -1
+            for {set k 0} {$k < [llength $ends]} {incr k} {
+                if {[lindex $ends $k] + $track_gap < $a} {
+                    set chosen $k
+                    break
+                }
+            }
+            if {$chosen < 0} {
+                set chosen [llength $ends]
+                lappend ends 0
+            }
+            lset ends $chosen [expr {max($b, $a + 1.0)}]
+            set level($key) $chosen
+        }
+        set level_count($c,$group) [llength $ends]
+    }
+}
+
+# ---- placement in y --------------------------------------------------------------
+set y 0.0
+array set channel_y {}
+array set row_y {}
+for {set c 0} {$c <= $row_count} {incr c} {
+    set levels [expr {$level_count($c,lower) + $level_count($c,upper)}]
+    set channel_y($c) $y
+    if {$levels == 0} {
+        set y [expr {$y + $empty_channel}]
+    } else {
+        set y [expr {$y + 2 * $margin + ($levels - 1) * $pitch}]
+    }
+    if {$c == $row_count} break
+    set row_y($c) $y
+    set top 0.0
+    foreach segment [lindex $floorplan $c] {
+        set top [expr {max($top, [lindex [segment_layout $segment] 4])}]
+    }
+    set y [expr {$y + $top}]
+}
+set y_ceiling $y
+for {set c 0} {$c <= $row_count} {incr c} {puts "channel $c y [format %.2f $channel_y($c)] levels $level_count($c,lower)+$level_count($c,upper)"}
+
+proc track_y {key} {
+    global channel_y level level_count margin pitch
+    lassign [split $key ,] c group
+    set k $level($key)
+    if {$group eq "upper"} {set k [expr {$k + $level_count($c,lower)}]}
+    return [expr {$channel_y($c) + $margin + $k * $pitch}]
+}
+
+# ---- units ----------------------------------------------------------------------
 cellname create core
 load core
 box values 0 0 0 0
 
-set terminals {}       ;# channel, net, x, y, direction, layer, overhang past the point
-set y 0.0
-set x_right $x_left
-array set track_y {}
-
-proc draw_tie {kind x1 x2 y_bottom} {
-    # NMOS rows get a substrate tie, PMOS rows an n-well tie, both along the row's foot
-    global terminals stub
-    if {$kind eq "nmos"} {
-        set height 0.6
-        rect psd $x1 $y_bottom $x2 [expr {$y_bottom + $height}]
-        rect psc [expr {$x1 + 0.9}] [expr {$y_bottom + 0.22}] [expr {$x2 - 0.2}] [expr {$y_bottom + 0.38}]
-    } else {
-        set height 1.0
-        rect nsd $x1 $y_bottom $x2 [expr {$y_bottom + $height}]
-        rect nsc [expr {$x1 + 0.9}] [expr {$y_bottom + 0.42}] [expr {$x2 - 0.2}] [expr {$y_bottom + 0.58}]
+set count 0
+foreach placement $placements {
+    lassign $placement r s index unit ux flipped
+    set segment [lindex $floorplan $r $s]
+    lassign [segment_layout $segment] lines
+    set uy [expr {$row_y($r) + [lindex $lines $index]}]
+    lassign $footprint([footprint_key $unit]) ox oy
+    set instance "${unit}_[incr count]"
+    box values [snap [expr {$ux + $ox}]] [snap [expr {$uy + $oy}]] [snap [expr {$ux + $ox}]] [snap [expr {$uy + $oy}]]
+    generate $unit $instance
+    if {$flipped} {
+        select cell $instance
+        upsidedown
+        select clear
     }
-    set y_mid [expr {$y_bottom + $height / 2.0}]
-    rect metal1 [expr {$x1 + 0.15}] [expr {$y_mid - 0.15}] [expr {$x2 - 0.1}] [expr {$y_mid + 0.15}]
-    set x_drop [expr {$x1 + 0.4}]
-    via via1 $x_drop $y_mid
-    return [list $x_drop $y_mid $height]
-}
+    lassign [unit_size $unit] width height
 
-for {set r 0} {$r < $row_count} {incr r} {
-    lassign [lindex $floorplan $r] kind units
-
-    # channel below the row
-    set c $r
-    set y [expr {$y + $margin}]
-    foreach track $channel_tracks($c) {
-        set track_y($c,[lindex $track 0],[lindex $track 1]) $y
-        set y [expr {$y + $pitch}]
-    }
-    set y [expr {$y - $pitch + $margin}]
-
-    # tie strip, then the units
-    set tie [tie_net $kind]
-    set y_tie $y
-    if {$tie ne ""} {
-        set tie_height [expr {$kind eq "nmos" ? 0.6 : 1.0}]
-        set y [expr {$y + $tie_height + $tie_gap}]
-    }
-    set y_row $y
-    set x [expr {$x_left + $left_pad}]
-    set y_top $y_row
-    set index 0
-    foreach unit $units {
-        set instance "${unit}_${r}_${index}"
-        incr index
-        box values [snap $x] [snap $y_row] [snap $x] [snap $y_row]
-        if {$unit eq "RES"} {
-            lassign [list [dict get $resistor w] [dict get $resistor l] [dict get $resistor segments]] w l n
-            magic::gencell sg13g2::rppd $instance w $w l $l nx $n bar 0
-        } elseif {$unit eq "CAP"} {
-            magic::gencell sg13g2::cap_cmim $instance w [dict get $capacitor w] l [dict get $capacitor l]
-        } else {
-            lassign $device($unit) model w l
-            # On a short or narrow gate the generator's poly contact comes within 0.16 um of the
-            # drain and source metal, so it is moved up.
-            set extra [expr {$l < 0.45 || $w < 0.3 ? {gate_to_polycont 0.36} : {}}]
-            magic::gencell sg13g2::sg13_lv_$model $instance w $w l $l nf 1 topc 1 botc 0 {*}$extra
+    if {[dict exists $resistors $unit]} {
+        # segments in series: jumpers alternate between the bottom and top heads
+        set n [dict get $resistors $unit segments]
+        for {set k 0} {$k < $n - 1} {incr k} {
+            set side [expr {$k % 2 ? "R1" : "R2"}]
+            lassign [label_point $instance/${side}_$k] xa ya
+            lassign [label_point $instance/${side}_[expr {$k + 1}]] xb yb
+            rect metal2 [expr {$xa - 0.18}] [expr {$ya - 0.15}] [expr {$xb + 0.18}] [expr {$ya + 0.15}]
         }
+        lassign [label_point $instance/B] xg yg
+        rect metal1 [expr {$xg - 0.15}] [expr {$yg - 0.15}] [expr {$xg + 0.15}] [expr {$yg + 0.15}]
+        via via1 $xg $yg
+    } elseif {$unit eq "CAP"} {
+        # top plate: TopMetal1 out past the cap's top edge, then down to metal4
         select cell $instance
         lassign [box values] bx1 by1 bx2 by2
         select clear
-        set y_top [expr {max($y_top, $by2)}]
-
-        if {$unit eq "RES"} {
-            # segments in series: jumpers alternate between the bottom and top heads
-            set n [dict get $resistor segments]
-            for {set k 0} {$k < $n - 1} {incr k} {
-                set side [expr {$k % 2 ? "R1" : "R2"}]
-                lassign [label_point $instance/${side}_$k] xa ya
-                lassign [label_point $instance/${side}_[expr {$k + 1}]] xb yb
-                rect metal2 [expr {$xa - 0.18}] [expr {$ya - 0.15}] [expr {$xb + 0.18}] [expr {$ya + 0.15}]
-            }
-            lassign [label_point $instance/R1_0] xt yt
-            lassign [label_point $instance/R2_[expr {$n - 1}]] xe ye
-            lassign [label_point $instance/B] xg yg
-            rect metal1 [expr {$xg - 0.15}] [expr {$yg - 0.15}] [expr {$xg + 0.15}] [expr {$yg + 0.15}]
-            via via1 $xg $yg
-            lappend terminals [list [expr {$r + 1}] [dict get $resistor top] $xt $yt up 2 0.1]
-            lappend terminals [list $r [dict get $resistor bottom] $xe $ye down 2 0.1]
-            lappend terminals [list $r VSS $xg $yg down 2 0.15]
-        } elseif {$unit eq "CAP"} {
-            # top plate: TopMetal1 out past the cap's top edge, then down to metal4
-            lassign [label_point $instance/C1] xt yt
-            set y_via [expr {$by2 + 1.8}]
-            rect metal6 [expr {$xt - 0.9}] [expr {$by2 - 1.2}] [expr {$xt + 0.9}] [expr {$y_via + 0.9}]
-            via via5 $xt $y_via 0.62
-            rect metal5 [expr {$xt - 0.5}] [expr {$y_via - 0.5}] [expr {$xt + 0.5}] [expr {$y_via + 0.5}]
-            via via4 $xt $y_via
-            set y_top [expr {max($y_top, $y_via + 0.9)}]
-            # bottom plate: metal5 rim outside the MIM, down to metal4 in a corner
-            set xb [expr {$bx2 - 0.3}]
-            set yb [expr {$by1 + 0.3}]
-            via via4 $xb $yb
-            lappend terminals [list [expr {$r + 1}] [dict get $capacitor top] $xt $y_via up 4 0.15]
-            lappend terminals [list $r [dict get $capacitor bottom] $xb $yb down 4 0.15]
-        } else {
-            lassign $device($unit) model w l fingers drain gate source
-            foreach {pin net direction} [list D $drain down S $source down G $gate up] {
+        lassign [label_point $instance/C1] xt yt
+        set y_via [expr {$by2 + 1.8}]
+        rect metal6 [expr {$xt - 0.9}] [expr {$by2 - 1.2}] [expr {$xt + 0.9}] [expr {$y_via + 0.9}]
+        via via5 $xt $y_via 0.62
+        rect metal5 [expr {$xt - 0.5}] [expr {$y_via - 0.5}] [expr {$xt + 0.5}] [expr {$y_via + 0.5}]
+        via via4 $xt $y_via
+        # bottom plate: metal5 rim outside the MIM, down to metal4 in a corner
+        set cap_bottom [list [expr {$bx2 - 0.3}] [expr {$by1 + 0.3}]]
+        via via4 {*}$cap_bottom
+        set cap_top [list $xt $y_via]
+    } else {
+        lassign $device($unit) model w
+        # a narrow finger's contact pad is below Metal1's least area
+        if {$w < 0.3} {
+            foreach pin {D S} {
                 lassign [label_point $instance/$pin] px py
-                set channel [expr {$direction eq "up" ? $r + 1 : $r}]
-                lappend terminals [list $channel $net $px $py $direction 2 0.1]
-                # a narrow finger's contact pad is below Metal1's least area
-                if {$w < 0.3 && $pin ne "G"} {
-                    rect metal1 [expr {$px - 0.15}] [expr {$py - 0.3}] [expr {$px + 0.15}] [expr {$py + 0.1}]
-                }
+                rect metal1 [expr {$px - 0.15}] [expr {$py - 0.3}] [expr {$px + 0.15}] [expr {$py + 0.1}]
             }
         }
-        set x [expr {$bx2 + $unit_gap}]
     }
-    set x_end [expr {$x - $unit_gap + 0.6}]
-    set x_right [expr {max($x_right, $x_end)}]
-
-    if {$tie ne ""} {
-        if {$kind eq "nmos"} {
-            lassign [draw_tie nmos $x_left $x_end $y_tie] xd yd
-        } else {
-            lassign [draw_tie pmos $x_left $x_end $y_tie] xd yd
-            rect nwell [expr {$x_left - 0.5}] [expr {$y_tie - 0.5}] [expr {$x_end + 0.5}] $y_top
-        }
-        lappend terminals [list $r $tie $xd $yd down 2 0.15]
-    }
-    set y $y_top
 }
 
-# top channel
-set c $row_count
-set y [expr {$y + $margin}]
-foreach track $channel_tracks($c) {
-    set track_y($c,[lindex $track 0],[lindex $track 1]) $y
-    set y [expr {$y + $pitch}]
+# ---- ties and wells --------------------------------------------------------------
+array set strip_y {}
+foreach entry $segments_x {
+    lassign $entry r s x1 x2
+    set segment [lindex $floorplan $r $s]
+    set tie [segment_field $segment tie]
+    lassign [segment_layout $segment] lines heights y_tie strip top
+    set y_bottom [expr {$row_y($r) + $y_tie}]
+    set strip_y($r,$s) [expr {$y_bottom + $strip / 2.0}]
+    if {$tie eq "none"} continue
+    if {$tie eq "VSS"} {
+        rect psd $x1 $y_bottom $x2 [expr {$y_bottom + $strip}]
+        rect psc [expr {$x1 + 0.9}] [expr {$y_bottom + 0.22}] [expr {$x2 - 0.2}] [expr {$y_bottom + 0.38}]
+    } else {
+        rect nsd $x1 $y_bottom $x2 [expr {$y_bottom + $strip}]
+        rect nsc [expr {$x1 + 0.9}] [expr {$y_bottom + 0.42}] [expr {$x2 - 0.2}] [expr {$y_bottom + 0.58}]
+        rect nwell [expr {$x1 - 0.5}] [expr {$row_y($r) - 0.5}] [expr {$x2 + 0.5}] [expr {$row_y($r) + $top + 0.5}]
+    }
+    set y_mid $strip_y($r,$s)
+    rect metal1 [expr {$x1 + 0.15}] [expr {$y_mid - 0.15}] [expr {$x2 - 0.1}] [expr {$y_mid + 0.15}]
 }
-set y_ceiling [expr {$y - $pitch + $margin}]
 
-# ---- routing ---------------------------------------------------------------------
-# Each terminal drops straight to its net's track in the channel beside its row.
-array set track_x1 {}
-array set track_x2 {}
+# ---- drops -----------------------------------------------------------------------
+array set track_key {}
 foreach terminal $terminals {
-    lassign $terminal c net px py direction layer overhang
-    set group [expr {$direction eq "up" ? "lower" : "upper"}]
-    set ty $track_y($c,$net,$group)
+    lassign $terminal r s net px offset target layer unit
+    set py [expr {$row_y($r) + $offset}]
+    if {$unit eq "CAP"} {
+        # the capacitor's plates come down on metal4 at their own points
+        set point [expr {$net eq [dict get $capacitor top] ? $cap_top : $cap_bottom}]
+        lassign $point px py
+    }
     set half [expr {$layer == 2 ? $stub / 2.0 : $wire / 2.0}]
     set metal [expr {$layer == 2 ? "metal2" : "metal4"}]
-    set cut [expr {$layer == 2 ? "via2" : "via3"}]
-    if {$direction eq "down"} {
+    if {$target eq "tie"} {
+        set ty $strip_y($r,$s)
+        rect metal2 [expr {$px - $half}] [expr {min($py, $ty) - 0.15}] [expr {$px + $half}] [expr {max($py, $ty) + 0.15}]
+        via via1 $px $ty
+        continue
+    }
+    set key [join [list {*}$target $net] ,]
+    set ty [track_y $key]
+    # a via1 of our own at the far end needs the longer overhang for Metal2's endcap
+    set overhang [expr {[info exists device($unit)] ? 0.1 : 0.15}]
+    if {[lindex $target 1] eq "upper"} {
         rect $metal [expr {$px - $half}] [expr {$ty - $wire / 2.0}] [expr {$px + $half}] [expr {$py + $overhang}]
     } else {
         rect $metal [expr {$px - $half}] [expr {$py - $overhang}] [expr {$px + $half}] [expr {$ty + $wire / 2.0}]
     }
-    via $cut $px $ty
-    set key "$c,$net,$group"
-    if {![info exists track_x1($key)]} {
-        set track_x1($key) $px
-        set track_x2($key) $px
-    }
-    set track_x1($key) [expr {min($track_x1($key), $px)}]
-    set track_x2($key) [expr {max($track_x2($key), $px)}]
+    if {$unit eq "TIE"} {via via1 $px $py}
+    via [expr {$layer == 2 ? "via2" : "via3"}] $px $ty
 }
 
-array set spine_y1 {}
-array set spine_y2 {}
-foreach key [array names track_x1] {
-    lassign [split $key ,] c net group
-    set ty $track_y($key)
-    set x1 [expr {$track_x1($key) - 0.3}]
-    set x2 [expr {$track_x2($key) + 0.3}]
-    if {[info exists spine_x($net)]} {
-        set sx $spine_x($net)
-        set x1 [expr {min($x1, $sx - $wire / 2.0)}]
-        via via3 $sx $ty
-        if {![info exists spine_y1($net)]} {
-            set spine_y1($net) $ty
-            set spine_y2($net) $ty
-        }
-        set spine_y1($net) [expr {min($spine_y1($net), $ty)}]
-        set spine_y2($net) [expr {max($spine_y2($net), $ty)}]
-    }
-    if {$x2 - $x1 < 1.0} {set x2 [expr {$x1 + 1.0}]}
+# ---- tracks, links and ports ----------------------------------------------------
+array set labelled {}
+foreach key [lsort [array names span]] {
+    lassign [split $key ,] c group net
+    lassign $span($key) a b
+    set ty [track_y $key]
+    set x1 [expr {$a - 0.3}]
+    set x2 [expr {max($b + 0.3, $x1 + 1.0)}]
     rect metal3 $x1 [expr {$ty - $wire / 2.0}] $x2 [expr {$ty + $wire / 2.0}]
+    if {[info exists links($net)]} {via via3 [lindex $links($net) 0] $ty}
+    if {$net in $ports && ![info exists labelled($net)]} {
+        set labelled($net) 1
+        box values [snap [expr {$x1 + 0.05}]] [snap [expr {$ty - 0.1}]] [snap [expr {$x1 + 0.25}]] [snap [expr {$ty + 0.1}]]
+        label $net c metal3
+        port make
+    }
 }
 
-foreach net $spines {
-    set sx $spine_x($net)
-    set y1 [expr {$spine_y1($net) - 0.5}]
-    set y2 [expr {max($spine_y2($net) + 0.5, $y1 + 1.0)}]
-    rect metal4 [expr {$sx - $wire / 2.0}] $y1 [expr {$sx + $wire / 2.0}] $y2
-    if {[lsearch -exact $ports $net] >= 0} {
-        box values [snap [expr {$sx - 0.1}]] [snap $y1] [snap [expr {$sx + 0.1}]] [snap [expr {$y1 + 0.2}]]
-        label $net c metal4
-        port make
+foreach net [array names links] {
+    lassign $links($net) x c1 c2
+    set ys [lmap key $net_keys($net) {track_y $key}]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.3, $y1 + 1.0)}]
+    rect metal4 [expr {$x - $wire / 2.0}] $y1 [expr {$x + $wire / 2.0}] $y2
+}
+
+foreach net $ports {
+    if {![info exists labelled($net)]} {
+        puts stderr "core.tcl: port $net has no track"
+        exit 1
     }
 }
 
 # ---- output ----------------------------------------------------------------------
 select top cell
-puts "core: [format %.2f [expr {$x_right + 0.5}]] x [format %.2f $y_ceiling] um, [llength $spines] spines"
+set width [expr {$x_right + 0.5}]
+puts "core: [format %.2f $width] x [format %.2f $y_ceiling] um, [format %.0f [expr {$width * $y_ceiling}]] um2, [array size links] links"
 file mkdir build/layout
 gds write build/layout/core.gds
 quit -noprompt
