@@ -56,12 +56,27 @@ AMPLIFIERS = {
 # node, and the devices on that node. Each amplifier takes the first row whose cell holds a
 # cap_cmim between those nets. A drawn core, whose extracted netlist is flat, gets a row of
 # its own (cell core, path xcore, its own net and device names) ahead of the schematic's.
+# Its devices are numbered anew on every extraction, so they are given by their nets as
+# (model, gate, one channel end, the other) and every finger that matches is taken.
+EXTRACTED_CORE = dict(cell="core", path="xcore", output="OUT", nulling="xota_nc", gate="xota_n1",
+                      stage=("pmos", "xota_n1", "OUT", "VDD"),
+                      resistor=("pmos", "xota_g9", "xota_n1", "xota_nc"),
+                      mirror=("pmos", "xota_d1", "xota_n1", "VDD"),
+                      diode=("pmos", "xota_d1", "xota_d1", "VDD"),
+                      copy=("pmos", "xota_g13", "xota_g13", "VDD"),
+                      pair=("nmos", "INP", "xota_n1", "xota_tail"),
+                      sink=("nmos", "ib1", "xota_g9", "VSS"),
+                      replica="xota_g9")
 COMPENSATION = {
-    "ota": [dict(cell="ota", path="xcore.xota", output="OUT", nulling="NC", gate="N1",
-                 stage="xm6", resistor="xm9", mirror="xm4", pair="xm2", sink="xm8", replica="G9")],
+    "ota": [EXTRACTED_CORE,
+            dict(cell="ota", path="xcore.xota", output="OUT", nulling="NC", gate="N1",
+                 stage="xm6", resistor="xm9", mirror="xm4", diode="xm3", copy="xm13", pair="xm2",
+                 sink="xm8", replica="G9")],
     "ota2": [dict(cell="ota2", path="xamp", output="OUT", nulling="NC", gate="N1",
-                  stage="xm6", resistor="xm9", mirror="xm4", pair="xm2", sink="xm8", replica="G9")],
+                  stage="xm6", resistor="xm9", mirror="xm4", diode="xm3", copy="xm13", pair="xm2",
+                  sink="xm8", replica="G9")],
 }
+DEVICES = ("stage", "resistor", "mirror", "diode", "copy", "pair", "sink")
 
 # output levels, x1's range about VCM
 SWING = 0.26
@@ -112,24 +127,24 @@ ac dec 20 100 1meg
 wrdata psrr_{name}.txt v(out)
 """
 
-# operating-point values, each printed as 'name = value'
+# operating-point values, each printed as 'name = value': a vector, or a device's parameter
+# summed over its fingers (averaged where marked)
 OPERATING = [
     ("vout", "v(out)"),
     ("vds8", "v({path}.{replica})"),
-    ("vdsat8", "@n.{path}.{sink}.nsg13_lv_nmos[vdss]"),
-    ("gm6", "@n.{path}.{stage}.nsg13_lv_pmos[gm]"),
-    ("gds9", "@n.{path}.{resistor}.nsg13_lv_pmos[gds]"),
-    ("supply", "abs(@n.{path}.xm3.nsg13_lv_pmos[ids]) + abs(@n.{path}.{mirror}.nsg13_lv_pmos[ids])"
-               " + abs(@n.{path}.{stage}.nsg13_lv_pmos[ids]) + abs(@n.{path}.xm13.nsg13_lv_pmos[ids])"),
+    ("vdsat8", [("sink", "nmos", "vdss", "mean")]),
+    ("gm6", [("stage", "pmos", "gm", "sum")]),
+    ("gds9", [("resistor", "pmos", "gds", "sum")]),
+    ("supply", [("diode", "pmos", "ids", "abs"), ("mirror", "pmos", "ids", "abs"),
+                ("stage", "pmos", "ids", "abs"), ("copy", "pmos", "ids", "abs")]),
 ]
 # load-pole node: M6's whole gate, the mirror's and the pair's drains, M9's side of its gate
 NODE_CAPACITANCES = [
-    ("{stage}", "pmos", ["cgg", "cgsol", "cgdol"]),
-    ("{mirror}", "pmos", ["cdd", "cjd", "cgdol"]),
-    ("{pair}", "nmos", ["cdd", "cjd", "cgdol"]),
-    ("{resistor}", "pmos", ["cgd", "cgdol"]),
+    ("stage", "pmos", ["cgg", "cgsol", "cgdol"]),
+    ("mirror", "pmos", ["cdd", "cjd", "cgdol"]),
+    ("pair", "nmos", ["cdd", "cjd", "cgdol"]),
+    ("resistor", "pmos", ["cgd", "cgdol"]),
 ]
-
 
 def read_ac(path):
     """wrdata of an AC run: frequency and complex vectors, by name.
@@ -169,17 +184,75 @@ def compensation(amplifier, netlist):
     raise SystemExit("Miller capacitor not found in the simulated netlist: " + "; ".join(tried))
 
 
-def level_lines(row, capacitors, wiring):
+def fingers(netlist, row):
+    """Instance names of each device of a compensation row, every finger of a device given by its nets."""
+    lines = measure.subckt_lines(netlist, row["cell"])[1:]
+    found = {}
+    for field in DEVICES:
+        spec = row[field]
+        if isinstance(spec, str):
+            found[field] = [spec.lower()]
+            continue
+        model, gate, *ends = (word.lower() for word in spec)
+        names = []
+        for line in lines:
+            words = [word.lower() for word in line.split() if "=" not in word]
+            if len(words) == 6 and words[0][0] == "x" and words[5] == f"sg13_lv_{model}" \
+                    and words[2] == gate and sorted([words[1], words[3]]) == sorted(ends):
+                names.append(words[0])
+        if not names:
+            raise SystemExit(f"no {model} with gate {gate} between {ends[0]} and {ends[1]} in {row['cell']}")
+        found[field] = names
+    return found
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+
+
+def spice_number(text):
+    """A SPICE value such as 2.5e-16, 3.1f or 0.2p, in base units."""
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumk]?)", text.lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def plain_capacitance(netlist, cell, net):
+    """The sum of the plain C elements with one end on a net, in farads (an extraction's wiring)."""
+    total = 0.0
+    for line in measure.subckt_lines(netlist, cell)[1:]:
+        words = line.split()
+        if words[0][0].lower() == "c" and net.lower() in (word.lower() for word in words[1:3]):
+            if len(words) < 4:
+                raise ValueError(f"capacitor without a value: {line}")
+            total += spice_number(words[3])
+    return total
+
+
+def parameter(row, devices, field, kind, name, combine):
+    """A device parameter from the simulator, summed over the device's fingers."""
+    terms = [f"@n.{row['path']}.{instance}.nsg13_lv_{kind}[{name}]" for instance in devices[field]]
+    text = " + ".join(terms)
+    if combine == "mean":
+        return f"({text}) / {len(terms)}"
+    return f"abs({text})" if combine == "abs" else f"({text})"
+
+
+def level_lines(row, devices, capacitors, wiring, wiring_farads):
     """Control lines that print the operating point's values for one output level."""
     lines = []
     for name, vector in OPERATING:
-        lines.append(f"let {name} = {vector.format(**row)}")
+        if isinstance(vector, str):
+            vector = vector.format(**row)
+        else:
+            vector = " + ".join(parameter(row, devices, *probe) for probe in vector)
+        lines.append(f"let {name} = {vector}")
         lines.append(f'echo "{name} = $&{name}"')
     node = []
-    for device, kind, parameters in NODE_CAPACITANCES:
-        device = device.format(**row)
-        node += [f"@n.{row['path']}.{device}.nsg13_lv_{kind}[{parameter}]" for parameter in parameters]
+    for field, kind, parameters in NODE_CAPACITANCES:
+        node += [parameter(row, devices, field, kind, name, "sum") for name in parameters]
     node += [f"@c.{row['path']}.{name.lower()}.c1[capacitance]" for name in wiring]
+    node.append(f"{wiring_farads:.6e}")
     lines.append("let c1 = " + " + ".join(node))
     lines.append("let cc = " + " + ".join(f"@c.{row['path']}.{name.lower()}.c1[capacitance]" for name in capacitors))
     lines += ['echo "c1 = $&c1"', 'echo "cc = $&cc"']
@@ -202,13 +275,16 @@ def main():
     parser.add_argument("amplifier", choices=sorted(AMPLIFIERS))
     amplifier = parser.parse_args().amplifier
     vdd = float(spice.corner_setting("vdd"))
-    row, capacitors = compensation(amplifier, spice.netlist())
-    wiring = measure.instances_between(spice.netlist(), row["cell"], row["gate"], "VSS", "cparasitic")
+    netlist = spice.netlist()
+    row, capacitors = compensation(amplifier, netlist)
+    devices = fingers(netlist, row)
+    wiring = measure.instances_between(netlist, row["cell"], row["gate"], "VSS", "cparasitic")
+    wiring_farads = plain_capacitance(netlist, row["cell"], row["gate"])
 
     code, reading = production.trim_at_25c()
     print(f"trim reading {reading * 1e6:.4f} uA, code {code}")
     instance, path = AMPLIFIERS[amplifier]
-    levels = "".join(LEVEL.format(name=name, shift=-shift, values=level_lines(row, capacitors, wiring))
+    levels = "".join(LEVEL.format(name=name, shift=-shift, values=level_lines(row, devices, capacitors, wiring, wiring_farads))
                      for name, shift in LEVELS.items())
     common = dict(vcm=VCM, vdd=vdd, trim=production.trim_sources(code, vdd), amplifier=instance,
                   load=LOADS[amplifier], levels=levels)
