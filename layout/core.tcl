@@ -77,7 +77,7 @@ set ports {VDD VSS INP INN OUT TRIM3 TRIM2 TRIM1 TRIM0 IB2 ITEST}
 #   down    the units are flipped and leave downwards, tie strip above
 #   split   gates leave upwards, drains and sources downwards, tie strip below
 #   pair    two lines of units {lower upper} about one tie strip: the lower line
-#           leaves downwards, the upper upwards
+#           leaves downwards, the upper upwards; a fifth field staggers the lower line
 # A terminal on the segment's tie net goes straight to its strip.
 
 # The bias NMOS array is point-symmetric about its centre: the unit at (row, column) has
@@ -117,28 +117,32 @@ set pmos_rows {
 }
 set pmos_rows [lmap row $pmos_rows {concat DPU $row DPU}]
 
+# The lower line of a pair stands this far right of the upper one, so that its drops
+# miss those rising from the pair below and the two can share the channel's tracks.
+set array_stagger 1.5
+set pmos_stagger 2.0
+
 set floorplan [list \
-    [list {start VDD up {MS1}}] \
-    [list [list array1 VSS pair [list [lindex $array_rows 0] [lindex $array_rows 1]]]] \
-    [list [list array2 VSS pair [list [lindex $array_rows 2] [lindex $array_rows 3]]]] \
-    [list [list array3 VSS pair [list [lindex $array_rows 4] [lindex $array_rows 5]]]] \
-    [list [list array4 VSS down [lindex $array_rows 6]]] \
+    [list {start VDD up {MS1}} {gate VDD up {MCP}}] \
+    [list [list array1 VSS pair [list [lindex $array_rows 0] [lindex $array_rows 1]] $array_stagger]] \
+    [list [list array2 VSS pair [list [lindex $array_rows 2] [lindex $array_rows 3]] $array_stagger]] \
+    [list [list array3 VSS pair [list [lindex $array_rows 4] [lindex $array_rows 5]] $array_stagger]] \
+    [list [list array4 VSS down [lindex $array_rows 6] $array_stagger]] \
     [list {cascode VSS split {MN2C MTC MCU MCNC}} \
           {switch VSS split {MS3 MS4 MW8 MW4 MW2 MW1}} \
-          {resistor none split {XR XRN}}] \
-    [list [list pmirror1 VDD pair [list [lindex $pmos_rows 0] [lindex $pmos_rows 1]]]] \
-    [list [list pmirror2 VDD pair [list [lindex $pmos_rows 2] [lindex $pmos_rows 3]]]] \
-    [list [list pmirror3 VDD pair [list [lindex $pmos_rows 4] [lindex $pmos_rows 5]]]] \
-    [list [list pmirror4 VDD pair [list [lindex $pmos_rows 6] [lindex $pmos_rows 7]]]] \
-    [list [list pmirror5 VDD pair [list [lindex $pmos_rows 8] [lindex $pmos_rows 9]]]] \
-    [list {well3 p3 up {MP3C}} {well4 p4 up {MP4C}} {wellq pq up {MQC}} \
-          {wello1 po1 up {MO1C MO1C}} {wello2 po2 up {MO2C MO2C}} {wello3 po3 up {MO3C MO3C}} \
-          {gate VDD up {MCP}}] \
+          {resistor none split {XR XRN}} \
+          {well3 p3 up {MP3C}} {well4 p4 up {MP4C}} {wellq pq up {MQC}} \
+          {wello1 po1 up {MO1C MO1C}} {wello2 po2 up {MO2C MO2C}} {wello3 po3 up {MO3C MO3C}}] \
+    [list [list pmirror1 VDD pair [list [lindex $pmos_rows 0] [lindex $pmos_rows 1]] $pmos_stagger]] \
+    [list [list pmirror2 VDD pair [list [lindex $pmos_rows 2] [lindex $pmos_rows 3]] $pmos_stagger]] \
+    [list [list pmirror3 VDD pair [list [lindex $pmos_rows 4] [lindex $pmos_rows 5]] $pmos_stagger]] \
+    [list [list pmirror4 VDD pair [list [lindex $pmos_rows 6] [lindex $pmos_rows 7]] $pmos_stagger]] \
+    [list [list pmirror5 VDD pair [list [lindex $pmos_rows 8] [lindex $pmos_rows 9]] $pmos_stagger]] \
     [list {sinks VSS pair {{DN16 M7 M7 M5 MB M7 M7 DN16} {DN16 M7 M7 M8 M5 M7 M7 DN16}}}] \
     [list {input VSS pair {{DN10 M1 M2 M2 M1 DN10} {DN10 M2 M1 M1 M2 DN10}}} \
           {miller none split {CAP}} \
-          {replica G13 down {M11 M11 M11 M11}} {nulling N1 down {M9 M9}}] \
-    [list {stage VDD up {DP1 M6 M6 M6 M6 M13 M6 M6 M6 M6 DP1}}] \
+          {replica G13 down {M11 M11 M11 M11}} {nulling N1 down {M9 M9}} \
+          {stage VDD up {DP1 M6 M6 M6 M6 M13 M6 M6 M6 M6 DP1}}] \
     [list {mirror VDD pair {{DP16 M3 M4 M4 M3 M3 M4 DP16} {DP16 M4 M3 M3 M4 M4 M3 DP16}}}] \
 ]
 
@@ -151,7 +155,7 @@ set empty_channel 1.2
 set track_gap 1.0      ;# least gap between two tracks on one level
 set unit_gap 0.5
 set tie_gap 0.6
-set left_pad 1.6       ;# room at a segment's left end for its tie's drop
+set left_pad 1.0       ;# room at a segment's left end for its tie's drop
 set right_pad 0.6
 set well_gap 3.0       ;# between segments of different wells (NW.b1 with the wells' margin)
 
@@ -175,7 +179,9 @@ proc label_point {name} {
 }
 
 proc segment_field {segment field} {
-    return [lindex $segment [lsearch -exact {name tie orient units} $field]]
+    set value [lindex $segment [lsearch -exact {name tie orient units stagger} $field]]
+    if {$field eq "stagger" && $value eq ""} {return 0.0}
+    return $value
 }
 
 # ---- device table ----------------------------------------------------------------
@@ -332,7 +338,7 @@ for {set r 0} {$r < $row_count} {incr r} {
         set lines [segment_lines $segment]
         set widest $x1
         foreach line $lines index [lrange {0 1} 0 [expr {[llength $lines] - 1}]] {
-            set ux [expr {$x1 + $left_pad}]
+            set ux [expr {$x1 + $left_pad + ($index == 0 ? [segment_field $segment stagger] : 0.0)}]
             set flipped [expr {[segment_field $segment orient] eq "down" ||
                                ([segment_field $segment orient] eq "pair" && $index == 0)}]
             foreach unit $line {
@@ -428,14 +434,65 @@ foreach entry $segments_x {
 }
 
 # ---- tracks and links ------------------------------------------------------------
-# A net's terminals in one channel and group share a metal3 track. A net with tracks
-# in several places gets one metal4 link, placed where its tracks need the least
-# extension and no other link runs.
+# In a channel, the drops from the row below rise to their tracks and those from the
+# row above come down to theirs. Where no two of them from opposite sides meet in x,
+# a net has one track for both sides, and a net coming down must lie above every net
+# rising at its place. Where that ordering goes round in a circle, the channel keeps
+# the rising nets' tracks below the others'.
+set clearance 0.45     ;# least distance between two metal2 drops' centres
+array set below {}
+array set shared {}
+for {set c 0} {$c <= $row_count} {incr c} {
+    set rising {}
+    set falling {}
+    foreach terminal $terminals {
+        lassign $terminal r s net x y target layer
+        if {$target eq "tie" || [lindex $target 0] != $c} continue
+        # the capacitor's plates come down on metal4, clear of the metal2 drops
+        if {$layer != 2} {set x -1000}
+        if {[lindex $target 1] eq "lower"} {lappend rising [list $x $net]} else {lappend falling [list $x $net]}
+    }
+    set edges {}
+    foreach up $falling {
+        lassign $up xa na
+        foreach low $rising {
+            lassign $low xb nb
+            if {$na ne $nb && abs($xa - $xb) < $clearance} {lappend edges [list $na $nb]}
+        }
+    }
+    set nets [lsort -unique [concat [lmap t $rising {lindex $t 1}] [lmap t $falling {lindex $t 1}]]]
+    foreach net $nets {set below($c,$net) {}}
+    foreach edge [lsort -unique $edges] {lappend below($c,[lindex $edge 0]) [lindex $edge 1]}
+
+    # a depth-first walk finds a circle
+    set shared($c) 1
+    array unset state
+    proc visit {c net} {
+        upvar #0 below below state state shared shared
+        set state($net) open
+        foreach next $below($c,$net) {
+            if {![info exists state($next)]} {
+                visit $c $next
+            } elseif {$state($next) eq "open"} {
+                set shared($c) 0
+            }
+        }
+        set state($net) done
+    }
+    foreach net $nets {if {![info exists state($net)]} {visit $c $net}}
+}
+
+proc track_key {target net} {
+    global shared
+    lassign $target c side
+    return [join [list $c [expr {$shared($c) ? "both" : $side}] $net] ,]
+}
+
 array set span {}
 foreach terminal $terminals {
     lassign $terminal r s net x y target
     if {$target eq "tie"} continue
-    set key [join [list {*}$target $net] ,]
+    set key [track_key $target $net]
     if {![info exists span($key)]} {set span($key) [list $x $x]}
     lassign $span($key) a b
     set span($key) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
@@ -520,21 +577,50 @@ foreach entry [lsort -integer -decreasing -index 1 $linked] {
     }
 }
 
-# tracks that do not overlap share a level
+# Tracks that do not overlap share a level, each as low as its order allows. A shared
+# channel places its nets from the bottom of that order up.
 array set level {}
 array set level_count {}
 for {set c 0} {$c <= $row_count} {incr c} {
-    foreach group {lower upper} {
-        set keys {}
-        foreach key [array names span] {
-            lassign [split $key ,] kc kg
-            if {$kc == $c && $kg eq $group} {lappend keys [list $key {*}$span($key)]}
-        }
-        set ends {}
-        foreach entry [lsort -real -index 1 $keys] {
+    set keys {}
+    foreach key [array names span] {
+        lassign [split $key ,] kc mode
+        if {$kc == $c} {lappend keys [list $key {*}$span($key)]}
+    }
+    set ends {}
+    set pending [lsort -real -index 1 $keys]
+    set lowest_upper 0
+    if {!$shared($c)} {
+        # rising tracks first, then the others above all of them
+        set pending [concat [lsearch -all -inline -regexp $pending {^[0-9]+,lower,}] \
+                            [lsearch -all -inline -regexp $pending {^[0-9]+,upper,}]]
+    }
+    array unset placed_level
+    while {[llength $pending] > 0} {
+        set progress 0
+        set left {}
+        foreach entry $pending {
             lassign $entry key a b
+            lassign [split $key ,] kc mode net
+            set least 0
+            set ready 1
+            if {$shared($c)} {
+                foreach other $below($c,$net) {
+                    if {![info exists placed_level($other)]} {set ready 0; break}
+                    set least [expr {max($least, $placed_level($other) + 1)}]
+                }
+            } elseif {$mode eq "upper"} {
+                set least $lowest_upper
+            }
+            if {!$ready} {
+                lappend left $entry
+                continue
+            }
+            if {!$shared($c) && $mode eq "upper" && $lowest_upper == 0} {
+                set least [set lowest_upper [llength $ends]]
+            }
             set chosen -1
-            for {set k 0} {$k < [llength $ends]} {incr k} {
+            for {set k $least} {$k < [llength $ends]} {incr k} {
                 if {[lindex $ends $k] + $track_gap < $a} {
                     set chosen $k
                     break
@@ -546,9 +632,16 @@ for {set c 0} {$c <= $row_count} {incr c} {
             }
             lset ends $chosen [expr {max($b, $a + 1.0)}]
             set level($key) $chosen
+            set placed_level($net) $chosen
+            set progress 1
         }
-        set level_count($c,$group) [llength $ends]
+        if {!$progress} {
+            puts stderr "core.tcl: channel $c has no order for its tracks"
+            exit 1
+        }
+        set pending $left
     }
+    set level_count($c) [llength $ends]
 }
 
 # ---- placement in y --------------------------------------------------------------
@@ -556,7 +649,7 @@ set y 0.0
 array set channel_y {}
 array set row_y {}
 for {set c 0} {$c <= $row_count} {incr c} {
-    set levels [expr {$level_count($c,lower) + $level_count($c,upper)}]
+    set levels $level_count($c)
     set channel_y($c) $y
     if {$levels == 0} {
         set y [expr {$y + $empty_channel}]
@@ -572,14 +665,11 @@ for {set c 0} {$c <= $row_count} {incr c} {
     set y [expr {$y + $top}]
 }
 set y_ceiling $y
-for {set c 0} {$c <= $row_count} {incr c} {puts "channel $c y [format %.2f $channel_y($c)] levels $level_count($c,lower)+$level_count($c,upper)"}
 
 proc track_y {key} {
-    global channel_y level level_count margin pitch
-    lassign [split $key ,] c group
-    set k $level($key)
-    if {$group eq "upper"} {set k [expr {$k + $level_count($c,lower)}]}
-    return [expr {$channel_y($c) + $margin + $k * $pitch}]
+    global channel_y level margin pitch
+    set c [lindex [split $key ,] 0]
+    return [expr {$channel_y($c) + $margin + $level($key) * $pitch}]
 }
 
 # ---- units ----------------------------------------------------------------------
@@ -683,7 +773,7 @@ foreach terminal $terminals {
         via via1 $px $ty
         continue
     }
-    set key [join [list {*}$target $net] ,]
+    set key [track_key $target $net]
     set ty [track_y $key]
     # a via1 of our own at the far end needs the longer overhang for Metal2's endcap
     set overhang [expr {[info exists device($unit)] ? 0.1 : 0.15}]
