@@ -1,0 +1,95 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ota  # noqa: E402
+
+# a flat core as an extraction writes it: numbered devices, drain and source in either order
+EXTRACTED = """* core, extracted
+.subckt core VDD VSS INP INN OUT TRIM3 TRIM2 TRIM1 TRIM0 IB2 ITEST
+X0 OUT xota_n1 VDD VDD sg13_lv_pmos w=5u l=1u
+X1 VDD xota_n1 OUT VDD sg13_lv_pmos w=5u l=1u
+X2 xota_nc xota_g9 xota_n1 xota_n1 sg13_lv_pmos w=4.65u l=1u
+X3 xota_n1 xota_d1 VDD VDD sg13_lv_pmos w=10u l=16u
+X4 xota_d1 xota_d1 VDD VDD sg13_lv_pmos w=10u l=16u
+X5 VDD xota_g13 xota_g13 VDD sg13_lv_pmos w=5u l=1u
+X6 xota_tail INP xota_n1 VSS sg13_lv_nmos w=10u l=10u
+X7 xota_g9 ib1 VSS VSS sg13_lv_nmos w=4u l=16u
+X8 VDD VDD VDD VDD sg13_lv_pmos w=5u l=1u
+X9 OUT xota_nc cap_cmim l=15.2u w=15.2u
+Cw0 VSS xota_n1 2.5e-16
+Cw1 xota_n1 OUT 1.5f
+Cw2 OUT VSS 9e-15
+.ends
+"""
+
+
+def test_extracted_row_is_taken_first():
+    row, capacitors = ota.compensation("ota", EXTRACTED)
+    assert row is ota.EXTRACTED_CORE
+    assert capacitors == ["X9"]
+
+
+def test_schematic_row_when_the_core_holds_no_capacitor():
+    schematic = (".subckt core VDD VSS INP INN OUT\nXOTA VDD VSS INP INN OUT IB1 ota\n.ends\n"
+                 ".subckt ota VDD VSS INP INN OUT IB\nXCC OUT NC cap_cmim w=15.2u l=15.2u\n.ends\n")
+    row, capacitors = ota.compensation("ota", schematic)
+    assert row["cell"] == "ota" and capacitors == ["XCC"]
+
+
+def test_fingers_found_by_their_nets_either_way_round():
+    found = ota.fingers(EXTRACTED, ota.EXTRACTED_CORE)
+    assert found["stage"] == ["x0", "x1"]
+    assert found["resistor"] == ["x2"]
+    assert found["mirror"] == ["x3"]
+    assert found["diode"] == ["x4"]
+    assert found["copy"] == ["x5"]
+    assert found["pair"] == ["x6"]
+    assert found["sink"] == ["x7"]
+
+
+def test_named_devices_pass_through():
+    row = ota.COMPENSATION["ota"][1]
+    found = ota.fingers(".subckt ota A\n.ends\n", row)
+    assert found["stage"] == ["xm6"] and found["copy"] == ["xm13"]
+
+
+def test_missing_device_fails():
+    without_sink = EXTRACTED.replace("X7 xota_g9 ib1 VSS VSS sg13_lv_nmos w=4u l=16u\n", "")
+    with pytest.raises(SystemExit):
+        ota.fingers(without_sink, ota.EXTRACTED_CORE)
+
+
+def test_probe_sums_fingers():
+    devices = {"stage": ["x0", "x1"], "sink": ["x7"]}
+    total = ota.parameter(ota.EXTRACTED_CORE, devices, "stage", "pmos", "gm", "sum")
+    assert total == "(@n.xcore.x0.nsg13_lv_pmos[gm] + @n.xcore.x1.nsg13_lv_pmos[gm])"
+    mean = ota.parameter(ota.EXTRACTED_CORE, devices, "stage", "pmos", "vdss", "mean")
+    assert mean.endswith("/ 2")
+
+
+def test_plain_capacitance_on_the_node():
+    # 0.25 fF to VSS and 1.5 fF to OUT; the 9 fF on OUT alone is not N1's
+    assert ota.plain_capacitance(EXTRACTED, "core", "xota_n1") == pytest.approx(1.75e-15, rel=1e-12)
+    assert ota.plain_capacitance(EXTRACTED, "core", "xota_g9") == 0.0
+
+
+@pytest.mark.parametrize("text, value", [("2.5e-16", 2.5e-16), ("1.5f", 1.5e-15), ("0.2p", 2e-13),
+                                         ("3meg", 3e6), (".5n", 5e-10)])
+def test_spice_number(text, value):
+    assert ota.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "f", "1.5x", "abc", "1e"])
+def test_garbled_number_fails(text):
+    with pytest.raises(ValueError):
+        ota.spice_number(text)
+
+
+def test_capacitor_without_value_fails():
+    with pytest.raises(ValueError):
+        ota.plain_capacitance(".subckt core A B\nC1 A B\n.ends\n", "core", "A")
