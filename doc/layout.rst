@@ -15,66 +15,98 @@ Floorplan
 ---------
 
 Each finger is drawn as a unit device of its own, and LVS merges parallel units back into
-the schematic's device. The units stand in rows, and every row has a tie strip along its
-foot: a substrate tie under NMOS rows, an n-well tie under PMOS rows. Between two rows runs
-a routing channel of Metal3 tracks, one per net. Drain and source drop on Metal2 to the
-channel below their row, gates rise to the channel above, and a Via2 joins each drop to its
-net's track. A net with tracks in more than one channel, and every port, has a Metal4 spine
-at the left edge that joins its tracks. The ports are labelled on their spines.
+the schematic's device. Units stand in rows, and a row holds one or more segments side by
+side, each with its own tie strip: a substrate tie for NMOS, an n-well tie for PMOS, or a
+tie to the well's own net for the devices that sit in a well of their own. Most segments
+are pairs: two lines of units about one tie strip, the lower line flipped so that its
+gates face down. Sources on the tie's net drop straight onto the strip, so the supplies
+take no tracks.
 
 The rows, from the bottom up:
 
-======================  ==========================================================
-Rows                    Devices
-======================  ==========================================================
-1 to 6                  XMN1, XMN2 and the trim segments XMT0 to XMT1 (139 units)
-7                       XMS2, XMCN, XMCL
-8                       XMN2C, XMTC, XMCU, XMS3, XMS4, the trim switches, XR
-9                       XM7, XM5, XMB, XM8
-10                      input pair XM1, XM2
-11                      mirror XM3, XM4
-12                      XM6 and its replica XM13
-13, 14                  XM11 and XM9, each in its own n-well
-15, 16                  XMP3, XMP4
-17                      output mirror XMQ, XMO1 to XMO3
-18                      the PMOS cascodes, XMCS, XMCP
-19                      the start-up pull-up XMS1
-20                      the Miller capacitor XCC
-======================  ==========================================================
+=====  ================================================================================
+Row    Segments
+=====  ================================================================================
+1      start-up pull-up XMS1 (120 um long), and XMCP beside it
+2 to 5 bias NMOS array: XMN1, XMN2, XMCN, XMS2 and the trim segments XMT0 to XMT1,
+       seven lines of 26 units of 0.5 um by 4 um with a dummy at each end
+6      NMOS cascodes XMN2C, XMTC, XMCU, XMCNC; XMS3, XMS4 and the trim switches; XR and
+       XRN; the PMOS cascodes XMP3C, XMP4C, XMQC, XMO1C to XMO3C, each in its own well
+7 to 11 bias PMOS array: XMP3, XMP4, XMCS, XMQ and XMO1 to XMO3, ten lines of six units of
+       0.5 um by 16 um with a dummy at each end
+12     op-amp sinks XM7, XM5, XMB and XM8, two lines of 4 um by 16 um units
+13     input quad XM1, XM2; the Miller capacitor; XM11 and XM9 in their own wells; XM6
+       with XM13
+14     mirror XM3, XM4, two lines of 10 um by 16 um units
+=====  ================================================================================
 
-The bounding box is about 160 um by 222 um (35,564 um2, the figure ``core.area_um2`` of
-sign-off). Much of it is empty beside the short rows, and the channels take more height
-than the devices, because this first layout favours a regular, checkable structure over
-density.
+Between two rows runs a routing channel of Metal3 tracks. A terminal drops on Metal2 to
+its net's track in the channel that its line faces, and a Via2 joins them. All terminals
+of a net in one channel share a track, whichever side they come from. A drop coming down
+must then clear every drop rising at the same place, so the script orders the tracks: a
+net coming down lies above the nets it would cross. Where that order would go round in a
+circle, the channel keeps the rising nets' tracks below the others. The lower line of each
+array pair is staggered (1.5 um in the NMOS array, 2 um in the PMOS array), so that its
+drops miss those rising from the pair below, and every channel shares its tracks. Tracks
+that do not overlap share a level.
+
+A net with tracks in more than one channel gets one vertical Metal4 link, placed where its
+tracks need the least extension and no other link runs, and kept clear of the capacitor.
+There is no bus at the edge: the links stand among the devices they join. The ports are
+labelled on their tracks.
+
+Blocks are placed next to what they connect to. The NMOS cascodes, switches, resistors
+and PMOS cascodes sit between the two bias arrays whose drains they take. The sinks sit
+between the bias PMOS array, which feeds IB1, and the input quad, whose TAIL they sink.
+In the channel above the quad, N1 meets the pair's drain, the mirror's drain and XM6's
+gate, and OUT meets XM6's drain and the Miller capacitor's top plate.
+
+The bounding box is 148.1 um by 178.8 um (26,373 um2, the figure ``core.area_um2`` of
+sign-off), 74 % of the first layout's 35,564 um2, although the input pair, the mirror,
+XM6 and the capacitor have grown several times over. The mirror's two lines of 10 um by
+16 um fingers set the width.
 
 Matching
 --------
 
-The input pair is a common-centroid row XM1 XM2 XM2 XM1 of 2 um fingers with a dummy at
-each end, so that a gradient along the row shifts both devices alike. The PMOS mirror XM3,
-XM4 uses the same pattern. XM6's eight fingers stand four on each side of XM13, which
-keeps the replica at the centroid of the device it copies, because the nulling resistor
-only tracks M6 as far as the two share their threshold voltage.
+The input pair is a common-centroid quad of 10 um by 10 um fingers: XM1 XM2 XM2 XM1 in the
+lower line and XM2 XM1 XM1 XM2 in the upper line, with a dummy at each end of both lines.
+A gradient in either direction then shifts both devices alike, which the pair needs
+because its offset reaches the modulator's input directly.
 
-The beta multiplier's NMOS and the trim segments are one array of 0.5 um by 4 um fingers.
-The script spreads each device's fingers evenly along one sequence of units (XMT1's one
-finger falls in its middle) and folds the sequence into rows of 24 that alternate in
-direction, with a dummy at both ends of each row. The trimmed ratio is a ratio of finger counts, so it depends on the
-units matching across the array, not on any one device's shape. XMQ and the three output
-legs XMO1 to XMO3 are 5.5 um fingers in one row, arranged symmetrically about XMQ, and the
-11-finger devices XMP3 and XMP4 alternate across two rows.
+The mirror XM3, XM4 is interdigitated the same way in two lines of six (XM3 XM4 XM4 XM3
+XM3 XM4 and its complement), with dummies at the ends. XM6's eight fingers stand four on
+each side of XM13, which keeps the replica at the centroid of the device it copies,
+because the nulling resistor only tracks M6 as far as the two share their threshold
+voltage. XM11 and XM9 sit right beside them in their own wells. The sinks put XM5, XMB and
+XM8 in the middle of the two lines with XM7's fingers on either side.
 
-The rppd resistor is nine straight segments of 18.4 um in series. The schematic's device is
-18 um segments joined by eight bends, and the segment length is chosen so that the chain's
-resistance equals the schematic's (85.36 kOhm at tt in ngspice, within 0.01 %).
+The bias NMOS array is point-symmetric about its centre: the unit in line r and column c
+has its like in line 6 - r and column 25 - c. The trim segments XMT8, XMT4, XMT2 and XMT1
+fill the middle line with part of XMN1 (XMT1's single unit faces a dummy). The lines on
+either side hold XMT0 with the rest of XMN1 and part of XMN2, and the outer two lines on
+each side hold XMN2, XMCN and XMS2. Each device is spread evenly along its line. The trimmed ratio is a ratio of finger counts, so it depends on the units matching
+across the array, not on any one device's shape. Keeping few devices in each line also
+keeps the channels short of tracks.
+
+The bias PMOS array holds the pbias mirrors XMP3, XMP4 and XMCS in three lines, each
+device twice in every line and placed symmetrically. The output mirror follows in seven
+lines, with XMQ alone in the middle one and XMO1 to XMO3 twice in each of the others,
+mirrored about XMQ's line, so that the three legs and XMQ share one centroid.
+
+XR and XRN are serpentines of 9 and 41 straight segments of 18.4 um in series. The
+schematic's devices are 18 um segments joined by bends, and the segment length is chosen
+so that the chain's heads make up for the bends. In ngspice at tt, XR's chain is 0.003 %
+and XRN's 0.21 % below the schematic's device. Both use the same segment, so the ratio of
+XRN to XR, which sets the NMOS cascodes' Vds, holds across the corners.
 
 Resizing
 --------
 
 Every size is in the table at the top of ``layout/core.tcl``: finger width, length and
 number of fingers with the device's nets. Placement and routing follow from the generated
-devices' bounding boxes and label positions, so a resize is an edit of that table (and of
-the floorplan lists, when the number of fingers changes), then ``make layout`` and
+devices' sizes and label positions, so a resize is an edit of that table (and of the
+floorplan lists, when the number of fingers changes), then ``make layout`` and
 ``signoff run signoff/core.toml``. The script stops if a device's fingers in the table and
 in the floorplan differ.
 
@@ -87,4 +119,22 @@ core at 25 C, loads its output with a 33.4 um square cap_cmim (1.68 pF, the
 integrating-phase load at tt) and reads the phase margin in unity feedback, as the ota
 bench does. ``drc_rules`` measures two of the kit's rules in a script of our own on the
 built GDS: every N+ active outside the n-well within 20 um of a contacted substrate tie
-(LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
+(LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2. Two planted
+faults must be caught: the capacitor's top-plate via stack inside its edge (LVS), and the
+sinks' tie strip without its P+ active (LU.b, 16 N+ areas out of reach).
+
+Magic leaves the body of every rppd segment as a node of its own that holds only
+capacitance, 50 of them in core. Such nodes make ngspice's first operating-point matrix
+singular at some corners, so the core configuration adds a 1e15 Ohm shunt to every node
+(``rshunt``, 1 fA at 1 V).
+
+=================  ========  ========  ========  =========
+core_ac            tt 25 C   ss 85 C   ss -20 C  ff -20 C
+=================  ========  ========  ========  =========
+trim code          9         13        13        5
+UGF (MHz)          3.72      3.56      3.46      3.84
+phase margin (°)   58.9      58.3      65.0      58.4
+=================  ========  ========  ========  =========
+
+``drc_rules`` counts 234 N+ areas, 10 substrate ties, no LU.b violation and no wide-space
+violation.
