@@ -440,6 +440,20 @@ foreach entry $segments_x {
 # rising at its place. Where that ordering goes round in a circle, the channel keeps
 # the rising nets' tracks below the others'.
 set clearance 0.45     ;# least distance between two metal2 drops' centres
+
+proc visit {c net} {
+    upvar #0 below below state state shared shared
+    set state($net) open
+    foreach next $below($c,$net) {
+        if {![info exists state($next)]} {
+            visit $c $next
+        } elseif {$state($next) eq "open"} {
+            set shared($c) 0
+        }
+    }
+    set state($net) done
+}
+
 array set below {}
 array set shared {}
 for {set c 0} {$c <= $row_count} {incr c} {
@@ -467,18 +481,6 @@ for {set c 0} {$c <= $row_count} {incr c} {
     # a depth-first walk finds a circle
     set shared($c) 1
     array unset state
-    proc visit {c net} {
-        upvar #0 below below state state shared shared
-        set state($net) open
-        foreach next $below($c,$net) {
-            if {![info exists state($next)]} {
-                visit $c $next
-            } elseif {$state($next) eq "open"} {
-                set shared($c) 0
-            }
-        }
-        set state($net) done
-    }
     foreach net $nets {if {![info exists state($net)]} {visit $c $net}}
 }
 
