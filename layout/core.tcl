@@ -59,9 +59,10 @@ set sizes {
     DP1   pmos  5     1      0  -        -        -
 }
 
-# Straight segments in series have the resistance of the schematic's rppd (w 0.5, l 18,
-# one bend fewer than segments) within 0.01 % in ngspice at tt, because each segment's
-# heads add what its bend would have. XR and XRN share the segment, so their ratio holds.
+# Straight segments in series stand for the schematic's rppd (w 0.5, l 18, one bend fewer
+# than segments), because each segment's heads add about what its bend would have. In
+# ngspice at tt XR's chain is 0.003 % and XRN's 0.21 % below the schematic's device. XR and
+# XRN share the segment, so their ratio holds.
 set resistors {
     XR   {w 0.5 l 18.4 segments 9  top rsource bottom VSS}
     XRN  {w 0.5 l 18.4 segments 41 top nres    bottom VSS}
@@ -296,8 +297,8 @@ proc pin_offset {unit pin flipped} {
 }
 
 # ---- placement in x and the terminals --------------------------------------------
-# Each terminal is: row, net, x, offset above the row's base or the line's base, the
-# channel and group it goes to (or "tie"), metal level.
+# Each terminal is: row, segment, net, x, height above the row's base, the channel and
+# side it goes to (or "tie"), metal level and unit.
 proc tie_height {tie} {
     if {$tie eq "none"} {return 0.0}
     if {$tie eq "VSS"} {return 0.6}
@@ -435,10 +436,9 @@ foreach entry $segments_x {
 
 # ---- tracks and links ------------------------------------------------------------
 # In a channel, the drops from the row below rise to their tracks and those from the
-# row above come down to theirs. Where no two of them from opposite sides meet in x,
-# a net has one track for both sides, and a net coming down must lie above every net
-# rising at its place. Where that ordering goes round in a circle, the channel keeps
-# the rising nets' tracks below the others'.
+# row above come down to theirs. A net has one track for both sides, so a net coming
+# down must lie above every other net that rises at the same place. Where that order
+# goes round in a circle, the channel keeps the rising nets' tracks below the others'.
 set clearance 0.45     ;# least distance between two metal2 drops' centres
 
 proc visit {c net} {
