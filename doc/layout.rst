@@ -138,3 +138,42 @@ phase margin (°)   58.9      58.3      65.0      58.4
 
 ``drc_rules`` counts 234 N+ areas, 10 substrate ties, no LU.b violation and no wide-space
 violation.
+
+The extracted core in the modulator's benches
+---------------------------------------------
+
+``signoff/meissa.toml`` gives core its layout, so every bench that holds core simulates
+the extracted, flat netlist. The ota bench finds the Miller capacitor, the devices on the
+load-pole node N1 (every finger, by its nets) and N1's wiring there, and adds that wiring
+(97 fF of plain capacitance, a quarter of it to OUT) to C1. The figures below are the ota
+bench on the extracted core, worst of the three output levels, with the 1e15 Ohm shunt in
+the configuration's simulator options.
+
+==================  ========  ========  ========  =========
+ota                 tt 25 C   ss 85 C   ss -20 C  ff -20 C
+==================  ========  ========  ========  =========
+trim code           9         13        13        5
+phase margin (°)    62.4      65.5      70.5      59.2
+UGF (MHz)           3.39      3.15      3.00      3.60
+PSRR 1 kHz (dB)     74.6      69.5      73.2      78.9
+PSRR 100 kHz (dB)   37.6      36.8      36.2      38.2
+noise (µVrms)       3.13      3.73      2.99      2.67
+pz ratio, least     1.085     1.016     0.819     1.204
+pz ratio, largest   1.318     1.203     1.045     1.498
+Cc/CL               0.208     0.208     0.208     0.208
+headroom (mV)       253       51        43        464
+==================  ========  ========  ========  =========
+
+The pole-zero ratio misses its upper bound of 1.4 at ff, -20 C, with the output at its low
+level. N1's wiring raises C1 from about 0.33 pF to 0.43 pF and moves the load pole down by
+about 14 %, while the nulling resistor was centred for C1 without wiring. Most of that
+wiring is the mirror's: its drains spread over both lines of the 142 um wide mirror, so
+N1 runs along two channels beside D1 and OUT.
+Clustering XM4 in the middle of the mirror's lines and moving the output stage next to the
+quad took only 8 fF off N1, so the margin has to come from the nulling resistor's sizing
+with C1 as extracted.
+
+The start-up bench settles in 4.67 µs at tt and 4.36 µs at ss, 85 C on the extracted core
+(limit 50 µs). The trim bench reads ITEST on the extracted core (0.813 µA at code 8 at
+ss, 85 C) but then stops, because it probes the bias devices by their schematic names
+(``xdut.xota.xmb``, ``xdut.xbias.xmn2`` and so on), which the flat netlist does not have.
