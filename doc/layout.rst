@@ -146,8 +146,9 @@ The extracted core in the modulator's benches
 the extracted, flat netlist. The ota bench finds the Miller capacitor, the devices on the
 load-pole node N1 (every finger, by its nets) and N1's wiring there, and adds that wiring
 (97 fF of plain capacitance, a quarter of it to OUT) to C1. The figures below are the ota
-bench on the extracted core, worst of the three output levels, with the 1e15 Ohm shunt in
-the configuration's simulator options.
+bench on the extracted core, worst of the three output levels, with ``rshunt=1e15`` in the
+simulator options as in the core configuration. Without it, the first operating point of
+the production trim is singular on the extracted core.
 
 ==================  ========  ========  ========  =========
 ota                 tt 25 C   ss 85 C   ss -20 C  ff -20 C
