@@ -12,8 +12,9 @@ sys.path.insert(0, BENCHES)
 from meissa import measure, production, spice  # noqa: E402
 from ota import VCM, read_ac  # noqa: E402
 
-# 1.68 pF at tt, the integrating-phase load that the ota bench prints as load_pf
-LOAD_SIDE_UM = 33.4
+# 2.14 pF at tt, the integrating-phase load that the ota bench prints as load_pf (the
+# op-amp's own input capacitance on the summing node included)
+LOAD_SIDE_UM = 37.8
 
 # The inner nodes of the drawn resistor's series segments make the first operating-point
 # matrix singular at ss, 85 C. A 1e15 Ohm shunt on every node (1 fA at 1 V) removes that

@@ -191,7 +191,6 @@ def compensation(amplifier, netlist):
 
 def fingers(netlist, row):
     """Instance names of each device of a compensation row, every finger of a device given by its nets."""
-    lines = measure.subckt_lines(netlist, row["cell"])[1:]
     found = {}
     for field in DEVICES:
         spec = row[field]
@@ -199,12 +198,7 @@ def fingers(netlist, row):
             found[field] = [spec.lower()]
             continue
         model, gate, *ends = (word.lower() for word in spec)
-        names = []
-        for line in lines:
-            words = [word.lower() for word in line.split() if "=" not in word]
-            if len(words) == 6 and words[0][0] == "x" and words[5] == f"sg13_lv_{model}" \
-                    and words[2] == gate and sorted([words[1], words[3]]) == sorted(ends):
-                names.append(words[0])
+        names = measure.mos_fingers(netlist, row["cell"], model, gate, *ends)
         if not names:
             raise SystemExit(f"no {model} with gate {gate} between {ends[0]} and {ends[1]} in {row['cell']}")
         found[field] = names

@@ -36,7 +36,7 @@ XM8 G9 IB VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 * XM9 carries no DC current and sits at M6's gate, in its own well tied to N1. Its width sets
 * Rc*gm6 near 10.6 at tt, the cancelling value 1 + (CL + C1)/Cc + C1*CL/Cc^2 with C1 = 0.34 pF
 * and the 2.1 pF load that includes this op-amp's own input capacitance on the summing node.
-XM9 N1 G9 NC N1 sg13_lv_pmos w=9.7u l=1u ng=2 as=3.298p ad=3.298p ps=20.08u pd=20.08u
+XM9 N1 G9 NC N1 sg13_lv_pmos w=8.75u l=1u ng=2 as=2.975p ad=2.975p ps=18.18u pd=18.18u
 * 0.42 pF, below 0.22 CL for the 1.9 to 2.4 pF integrating-phase load
 XCC OUT NC cap_cmim w=16.6u l=16.6u
 

@@ -50,7 +50,7 @@ set sizes {
     M6    pmos  5     1      8  OUT      N1       VDD
     M13   pmos  5     1      1  G13      G13      VDD
     M11   pmos  5     1      4  G9       G9       G13
-    M9    pmos  4.65  1      2  N1       G9       NC
+    M9    pmos  4.375 1      2  N1       G9       NC
     DN4   nmos  0.5   4      0  -        -        -
     DN16  nmos  4     16     0  -        -        -
     DN10  nmos  10    10     0  -        -        -
@@ -67,7 +67,7 @@ set resistors {
     XR   {w 0.5 l 18.4 segments 9  top rsource bottom VSS}
     XRN  {w 0.5 l 18.4 segments 41 top nres    bottom VSS}
 }
-set capacitor {w 15.2 l 15.2 top OUT bottom NC}
+set capacitor {w 16.6 l 16.6 top OUT bottom NC}
 
 set ports {VDD VSS INP INN OUT TRIM3 TRIM2 TRIM1 TRIM0 IB2 ITEST}
 

@@ -461,6 +461,22 @@ def instances_between(text, cell, first_net, second_net, kind):
     return found
 
 
+def mos_fingers(text, cell, model, gate, end, other_end):
+    """Names of the kit MOS instances of a cell with the given gate and channel nets.
+
+    model is nmos or pmos; the channel's ends may be either way round.  Every
+    finger that an extraction drew as a device of its own is returned.
+    """
+    wanted = sorted([end.lower(), other_end.lower()])
+    names = []
+    for line in subckt_lines(text, cell)[1:]:
+        words = [word.lower() for word in line.split() if "=" not in word]
+        if len(words) == 6 and words[0][0] == "x" and words[5] == f"sg13_lv_{model.lower()}" \
+                and words[2] == gate.lower() and sorted([words[1], words[3]]) == wanted:
+            names.append(words[0])
+    return names
+
+
 def pole_zero(gm6, rc, cc, c1, cl):
     """Nulling-resistor zero, load pole and their ratio for a two-stage Miller op-amp.
 

@@ -9,7 +9,7 @@ WARMUP = 64
 TMAX = 50e-9
 
 # the settings whose bitstream is the circuit's (Modulator transient settings)
-OPTIONS = "method=gear reltol=1e-4"
+OPTIONS = "method=trap reltol=1e-4"
 
 COMPOSITES = ("int1", "int2", "meissa_analog")
 

@@ -93,3 +93,19 @@ def test_garbled_number_fails(text):
 def test_capacitor_without_value_fails():
     with pytest.raises(ValueError):
         ota.plain_capacitance(".subckt core A B\nC1 A B\n.ends\n", "core", "A")
+
+
+def test_mos_fingers_by_nets_either_way_round():
+    from meissa.measure import mos_fingers
+    netlist = """.subckt core VDD VSS IB1
+X1 xbias_p3 xbias_pcas xbias_pbias xbias_p3 sg13_lv_pmos w=4u l=1u
+X2 xbias_pbias xbias_pcas xbias_p3 xbias_p3 sg13_lv_pmos w=4u l=1u
+X3 xbias_p4 xbias_pcas xbias_nbias xbias_p4 sg13_lv_pmos w=4u l=1u
+X4 IB1 IB1 VSS VSS sg13_lv_nmos w=4u l=16u
+.ends core
+"""
+    assert mos_fingers(netlist, "core", "pmos", "xbias_pcas", "xbias_pbias", "xbias_p3") == ["x1", "x2"]
+    assert mos_fingers(netlist, "core", "nmos", "ib1", "ib1", "vss") == ["x4"]
+    assert mos_fingers(netlist, "core", "nmos", "xbias_pcas", "xbias_pbias", "xbias_p3") == []
+    with pytest.raises(ValueError):
+        mos_fingers(netlist, "bias", "pmos", "xbias_pcas", "xbias_pbias", "xbias_p3")

@@ -72,4 +72,5 @@ def test_only_switched_in_trim_segments_are_held_to_saturation():
     assert {"xmt8", "xmt4", "xmt1"} <= devices.keys()
     assert "xmt2" not in devices
     assert not {"xmt8", "xmt4", "xmt2", "xmt1"} & bench.saturated_devices(0).keys()
-    assert devices["xmqc"] == "pmos" and devices["xmn2c"] == "nmos"
+    assert devices["xmqc"][0] == "pmos" and devices["xmn2c"][0] == "nmos"
+    assert devices["xmt8"] == ("nmos", "nbias", "seg8", "VSS")
