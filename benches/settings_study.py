@@ -27,21 +27,25 @@ SETTINGS = {
     "r4trap20": ("method=trap reltol=1e-4 trtol=20", 50e-9, None),
     "r4trapk": ("method=trap reltol=1e-4 klu", 50e-9, None),
     "r4trapk100": ("method=trap reltol=1e-4 klu", 100e-9, None),
+    "r4trapkr": ("method=trap reltol=1e-4 klu rshunt=1e15", 50e-9, None),
     "r4q": ("method=gear reltol=1e-4", 50e-9, QUIET),
     "r4c": ("method=gear reltol=1e-4 chgtol=1e-13", 50e-9, None),
 }
+# the same settings on the leaves as signoff gives them, every finger its own instance
+UNMERGED = {"r4u": "r4", "r4trapu": "r4trap"}
 
 CYCLES = 64
 FIRST = 16
 
 
 def one(corner, setting, vin, cycles):
-    options, tmax, switches = SETTINGS[setting]
+    options, tmax, switches = SETTINGS[UNMERGED.get(setting, setting)]
     name = f"study-{corner}-{setting}-{vin:+.2f}"
     vdd = float(spice.corners()[corner]["vdd"])
     start = time.time()
     data = modulator.simulate(name, f"{{vcm+{vin}}}", cycles, probes=("i(vsup)",), options=options, tmax=tmax,
-                              corner_name=corner, minutes=120, switches=switches)
+                              corner_name=corner, minutes=120, switches=switches,
+                              merge=setting not in UNMERGED)
     seconds = time.time() - start
     log = (spice.workdir(name) / f"{name}.log").read_text()
     iterations = int(re.search(r"Transient iterations\s*=\s*(\d+)", log).group(1))
@@ -60,7 +64,7 @@ def one(corner, setting, vin, cycles):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default=",".join(CORNERS))
-    parser.add_argument("--settings", default=",".join(SETTINGS))
+    parser.add_argument("--settings", default=",".join(SETTINGS))  # or names of UNMERGED
     parser.add_argument("--vin", default="0.03")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--parallel", type=int, default=3)

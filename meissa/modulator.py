@@ -9,7 +9,7 @@ WARMUP = 64
 TMAX = 50e-9
 
 # the settings whose bitstream is the circuit's (Modulator transient settings)
-OPTIONS = "method=trap reltol=1e-4"
+OPTIONS = "method=trap reltol=1e-4 klu rshunt=1e15"
 
 COMPOSITES = ("int1", "int2", "meissa_analog")
 
@@ -37,8 +37,10 @@ wrdata modulator.txt {written}
 
 
 def simulate(name, source, cycles, probes=(), options=OPTIONS, tmax=TMAX, corner_name=None, minutes=60,
-             switches=None):
+             switches=None, merge=True):
     """Run meissa_analog for cycles clock periods with VINI driven by source.
+
+    The leaves' parallel fingers are merged (spice.merged_fingers) unless merge is False.
 
     probes adds nodes or currents to the written vectors.  Returns read_wrdata's
     result, with the standard probes under their short names.
@@ -48,7 +50,7 @@ def simulate(name, source, cycles, probes=(), options=OPTIONS, tmax=TMAX, corner
     deck = DECK.format(options=options, source=source, saved=" ".join(written.values()), tmax=tmax,
                        tstop=cycles * PERIOD, lets=lets, written=" ".join(written))
     spice.run(deck, name, composites=COMPOSITES, corner_name=corner_name, minutes=minutes, gate_current=False,
-              switches=switches)
+              switches=switches, merge=merge)
     return measure.read_wrdata(spice.workdir(name) / "modulator.txt")
 
 

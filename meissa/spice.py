@@ -91,16 +91,21 @@ def workdir(name):
     return path
 
 
-def run(body, name, composites=(), corner_name=None, minutes=30, gate_current=True, switches=None):
+def run(body, name, composites=(), corner_name=None, minutes=30, gate_current=True, switches=None,
+        merge=False):
     """Run one deck made of the header, the leaves, the composites and a body.
 
     Returns the figures printed as 'name = value' and the whole log.  Any error
     line, a non-zero exit or a time-out raises SimulationError.  With
     gate_current=False every kit MOS of the deck has its gate-current model
-    switched off before the body's control block runs.
+    switched off before the body's control block runs.  With merge=True the
+    leaves' parallel fingers are merged first (merged_fingers).
     """
     path = workdir(name)
-    parts = [f"{name}\n", header(corner_name), netlist()]
+    leaves = netlist()
+    if merge:
+        leaves = merged_fingers(leaves)
+    parts = [f"{name}\n", header(corner_name), leaves]
     parts += [expand(ROOT / "cells" / f"{cell}.spice") for cell in composites]
     body = resolve(body, ROOT)
     if not gate_current:
@@ -160,6 +165,106 @@ def mos_devices(text):
                 yield from walk(cells[cell], f"{prefix}{instance}.")
 
     return list(walk(top, ""))
+
+
+# An extracted netlist has one instance for every finger that the layout draws, and
+# dummies whose four terminals sit on one net.  A dummy of that kind carries no current
+# and has no charge that any node sees, and N fingers with the same nets and sizes are
+# one device of multiplicity N with their junction areas and perimeters added (the kit's
+# subcircuit hands m to PSP's MULT, which scales currents, charges and junctions alike).
+# Merging them changes no node of the circuit and cuts the PSP evaluations of the
+# extracted core by about seven times.  Under mismatch the merged device draws once, with
+# the kit's sigma / sqrt(m W L), which is the distribution of the N fingers' mean.
+JUNCTION = ("as", "ad", "ps", "pd")
+
+
+def logical_lines(text):
+    """The lines of a netlist with '+' continuations joined, comments kept as they are."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.5u, 0.17p, 3meg) as a float."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?\w*", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+             "f": 1e-15, "a": 1e-18}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def merged_fingers(text):
+    """The netlist with every all-one-net kit MOS dropped and parallel fingers merged.
+
+    Fingers merge when they sit in one subcircuit with the same model, gate, bulk and
+    drain-source pair and the same parameters apart from m and the junction geometry.
+    A finger given as = 0 has its junctions computed by the kit from its drain and source
+    order, so it merges only with fingers of the same order; given junctions are added,
+    each to the terminal that it belongs to.  The merged instance keeps the first
+    finger's name and nets.  Every other line is returned as it is.
+    """
+    out, groups, order = [], {}, []
+
+    def flush():
+        for key in order:
+            first, members = groups[key]
+            words = first.split()
+            nets, model = words[1:5], words[5]
+            params = [word for word in words[6:] if word.split("=")[0].lower() not in JUNCTION + ("m",)]
+            count = sum(weight for weight, _ in members)
+            line = " ".join([words[0], *nets, model, *params])
+            if key[-1]:  # junctions computed by the kit
+                line += " as=0"
+            else:
+                totals = {name: sum(weight * area[name] for weight, area in members) / count for name in JUNCTION}
+                line += " " + " ".join(f"{name}={totals[name]:.12g}" for name in JUNCTION)
+            out.append(f"{line} m={count:g}")
+        groups.clear()
+        order.clear()
+
+    for line in logical_lines(text):
+        words = line.split(";")[0].split()
+        head = words[0].lower() if words else ""
+        if head in (".subckt", ".ends"):
+            flush()
+        if len(words) < 6 or not head.startswith("x") or words[5].lower() not in MOS_CELLS:
+            out.append(line)
+            continue
+        drain, gate, source, bulk = words[1:5]
+        if drain == gate == source == bulk:
+            continue
+        values = {}
+        for word in words[6:]:
+            name, _, value = word.partition("=")
+            values[name.lower()] = value
+        weight = spice_number(values.get("m", "1"))
+        area = {name: spice_number(values.get(name, "0")) for name in JUNCTION}
+        computed = area["as"] <= 1e-50
+        params = tuple(sorted((name, value) for name, value in values.items() if name not in JUNCTION + ("m",)))
+        if computed:
+            pair = (drain, source)
+        else:
+            pair = tuple(sorted((drain, source)))
+            if pair[0] != drain:  # this finger's source is the merged drain
+                area = {"ad": area["as"], "as": area["ad"], "pd": area["ps"], "ps": area["pd"]}
+        key = (words[5].lower(), gate, bulk, pair, params, computed)
+        if key not in groups:
+            order.append(key)
+            if computed:
+                groups[key] = (line, [])
+            else:
+                ordered = words[:]
+                ordered[1], ordered[3] = pair
+                groups[key] = (" ".join(ordered), [])
+        groups[key][1].append((weight, area))
+    flush()
+    return "\n".join(out) + "\n"
 
 
 def without_gate_current(body, deck, switches=None):
