@@ -22,8 +22,12 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# three simulations a core, so that every modulator run starts at once and the long sine
+# run is not left to the end; each ngspice run still has one thread and its own folder
+JOBS ?= $(shell echo $$(( $$(nproc) * 3 )))
+
 signoff: layout
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	set -e; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config; done
 
 pending:
 	@echo "== signoff/pending"

@@ -31,7 +31,7 @@ def main():
     twarm = warmup * period
     tend = (warmup + count) * period
     source = source.format(twarm=twarm, tend=tend)
-    data = modulator.simulate(name, source, warmup + count + 2, probes=("v(vin)",), minutes=120)
+    data = modulator.simulate(name, source, warmup + count + 2, probes=("v(vin)",))
 
     result = measure.conversion_error(data, period, twarm + STROBE, count, LOOP_DELAY)
     print(f"{name}: {result['bits']} bits, {result['outputs']} decimated outputs, "

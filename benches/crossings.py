@@ -154,6 +154,8 @@ def run_deck(crossing, bench, folder, head, params, minutes):
 
 def environment(crossing, folder, head_path, temp, params):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    if os.environ.get("SIGNOFF_NETLIST"):
+        env["SIGNOFF_NETLIST"] = os.environ["SIGNOFF_NETLIST"]
     env.update(SIGNOFF_HEADER=str(head_path), SIGNOFF_CORNER=crossing.name, SIGNOFF_PROCESS=crossing.process,
                SIGNOFF_VDD=str(crossing.vdd), SIGNOFF_TEMP=str(temp), SIGNOFF_DIR=str(folder))
     env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in params.items()})
@@ -260,15 +262,24 @@ def table(results, crossings, rows):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("names", nargs="*", help="crossings to run (default: all)")
+    parser.add_argument("--leaves", help="the leaf cells as a signoff run handed them to a bench (its "
+                        "cells.spice, with core extracted), in place of the schematics")
+    parser.add_argument("--parallel", type=int, default=PARALLEL, help="simulations at a time")
     arguments = parser.parse_args()
     crossings = [crossing for crossing in CROSSINGS if not arguments.names or crossing.name in arguments.names]
     unknown = set(arguments.names) - {crossing.name for crossing in CROSSINGS}
     if unknown:
         parser.error("unknown crossing " + ", ".join(sorted(unknown)))
 
-    # the leaves come from the schematics, never from a netlist that signoff left behind
+    # the leaves come from the schematics, or from the netlist named by --leaves, never from
+    # a netlist that signoff left in the environment
     for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
         del os.environ[key]
+    if arguments.leaves:
+        leaves = pathlib.Path(arguments.leaves).resolve()
+        if not leaves.is_file():
+            parser.error(f"{leaves}: no such netlist")
+        os.environ["SIGNOFF_NETLIST"] = str(leaves)
 
     benches, options, rows = load_config()
     rows = judging(rows)
@@ -291,7 +302,7 @@ def main():
 
     start = time.monotonic()
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.parallel) as pool:
         jobs = [pool.submit(run_one, crossing, benches[name], rows, options, wanted[name])
                 for crossing in crossings for name in BENCHES]
         for job in concurrent.futures.as_completed(jobs):

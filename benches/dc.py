@@ -12,6 +12,10 @@ RAMP = 10e-6
 
 
 def main():
+    # A signoff run starts the seventeen dc runs before the ramp and the sine, whose runs
+    # are one and two dc runs long. The dc runs yield the cores to them, so that the sine
+    # is not last to start and the whole run ends with the dc runs.
+    os.nice(10)
     vin = float(os.environ.get("SIGNOFF_VIN", "0.03"))
     vdd = float(spice.corner_setting("vdd"))
     first = modulator.WARMUP

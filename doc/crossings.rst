@@ -6,8 +6,10 @@ fast (ff with bcs). Before the corners count as closed, the specification asks f
 block's shortest bench to run once at the crossings that its ranges allow, 1.08 to 1.32 V
 and -20 to 85 C. We run them by hand, outside CI and outside signoff, with::
 
-    python3 benches/crossings.py
+    python3 benches/crossings.py --leaves build/signoff/meissa/spec/ota/tt_1p20V_25C/cells.spice
 
+``--leaves`` names the leaf cells as a signoff run of ``signoff/meissa.toml`` handed them to
+a bench, with core extracted from its layout; without it the script takes the schematics.
 Names of crossings can follow the command to run only those.
 
 How the run works
@@ -17,24 +19,26 @@ For each crossing the script writes a model header with the MOS corner from
 ``cornerMOSlv.lib``, the rppd and MIM corners from ``cornerRES.lib`` and ``cornerCAP.lib``
 (both typ, bcs or wcs), the temperature and ``vdd``. It then runs eight benches, the same
 ones that signoff runs. The decks (startup, clkgen, comparator, tgate, dacsel) get the
-header, the leaf cells' schematics and the deck without its title and cell includes. The
+header, the leaf cells (those of ``--leaves``, or the schematics) and the deck without its
+title and cell includes. The
 command benches (trim, ota, ota2) get ``SIGNOFF_HEADER``, ``SIGNOFF_CORNER``,
 ``SIGNOFF_PROCESS``, ``SIGNOFF_VDD``, ``SIGNOFF_TEMP`` and ``SIGNOFF_DIR`` as signoff would
-set them. The benches and the rows that judge them are read from ``signoff/meissa.toml``
+set them, and ``SIGNOFF_NETLIST`` when ``--leaves`` is given. The benches and the rows that judge them are read from ``signoff/meissa.toml``
 and the locked limits file. Stretch rows, mismatch rows and rows held to the typical
 corner are left out.
 
 Every bench has its own folder, ``build/crossings/<crossing>/<bench>/``, holding its deck
 or its command's run folders and ``run.log``. All printed figures go to
-``build/crossings/figures.csv``. Two simulations run at a time, each on one ngspice
-thread, and the whole set takes about five and a half minutes. A bench that exits
+``build/crossings/figures.csv``. Two simulations run at a time unless ``--parallel`` says
+otherwise, each on one ngspice thread; on the extracted core the whole set took 22 minutes
+with one at a time, beside other work. A bench that exits
 non-zero, prints an ngspice error or leaves out a figure counts as a failure of that
 bench at that crossing, and the script exits with 1 when anything misses or fails.
 
 The production trim reads ITEST at 25 C and 1.20 V. ``production.trim_at_25c()`` sets
 both in its own ``.control`` block (``option temp=25`` and ``alter VDD``), so the
 crossing's header only brings the process and the passives, as a real die would. This is
-why both ff/wcs crossings read the same 0.86067 uA. The trimmed IB1 is then checked at
+why both ff/wcs crossings read the same 0.92203 uA. The trimmed IB1 is then checked at
 the crossing's supply. The trim bench runs with a 25 C header because the bias_trim row
 asks for ``temp = 25``.
 
@@ -58,58 +62,59 @@ fs_typ_1p08V_m20C  fs     typ       1.08 V  -20 C  Fast NMOS and slow PMOS, for 
                                                    and the comparator.
 =================  =====  ========  ======  =====  ===========================================
 
-The startup bench holds the trim bits at code 8, and its log gives the untrimmed IB2.
-That current is lowest at ff_wcs_1p32V_m20C (0.726 uA) and highest at ss_bcs_1p32V_85C
-(1.41 uA).
+The startup bench holds the trim bits at code 8.
 
 Results
 -------
 
-Figures as printed by the benches, on the schematics. A bench that failed shows
-"failed" in every figure.
+Figures as printed by the benches with core extracted from its layout (the leaves of the
+ota bench's tt run in a signoff run of ``signoff/meissa.toml`` at this revision's layout,
+every other cell from its schematic), in one run of the command above with
+``--parallel 1``. Every judged figure meets its row.
 
-==========================  =====  =================  ================  =================  ================  =================  =================
-figure                      limit  ss_bcs_1p08V_m20C  ff_wcs_1p08V_85C  ff_wcs_1p32V_m20C  ss_bcs_1p32V_85C  sf_typ_1p08V_m20C  fs_typ_1p08V_m20C
-==========================  =====  =================  ================  =================  ================  =================  =================
-startup.settle_us           <= 50  1.61017            3.68519           1.72138            1.21284           1.2935             1.01459
-trim.code                          5                  12                12                 5                 8                  failed
-trim.drift_pct                     22.46              25.9              26.9               22.54             22.5               failed
-trim.error_pct              <= 5   1.446              1.005             1.758              0.4289            0.457              failed
-trim.itest_ua                      1.1439             0.86067           0.86067            1.1439            1.0003             failed
-ota.headroom_mv             >= 0   83.4               320.9             485.2              374.9             213.9              121.0
-ota.pm_deg                  >= 55  84.252             78.623            75.427             74.808            80.552             84.012
-ota.psrr_1k_db              >= 55  65.83              59.11             67.93              62.05             66.57              64.83
-ota.rc_ratio                       3.7354             2.2205            1.9094             2.5436            2.7733             3.1521
-ota.ugf_mhz                 >= 2   4.0890             3.4106            3.5487             3.6202            3.6660             4.0405
-ota2.headroom_mv            >= 0   83.4               320.9             485.2              374.9             213.9              121.0
-ota2.pm_deg                 >= 55  80.044             77.211            74.539             74.063            77.733             80.041
-ota2.rc_ratio                      1.8796             1.1340            0.9743             1.2814            1.4045             1.5990
-ota2.ugf_mhz                >= 2   3.5529             3.1613            3.2721             3.4027            3.2799             3.5403
-clkgen.gap_max_ns           <= 30  10.175             10.8026           9.93775            7.90323           10.3126            10.4399
-clkgen.gap_min_ns           >= 3   9.73205            10.5545           9.74912            7.67741           9.94705            10.0738
-clkgen.lag_min_ns           >= 2   4.64363            5.04995           4.75871            3.71213           4.45753            5.11674
-comparator.decision_ns      <= 50  1.812              0.82              0.642              0.95              1.32               1.16
-comparator.wrong_decisions  <= 0   0                  0                 0                  0                 0                  0
-tgate.ron_max_kohm          <= 10  6.09996            4.74081           2.59802            4.7597            4.40118            4.99712
-dacsel.wrong_enables        <= 0   0                  0                 0                  0                 0                  0
-==========================  =====  =================  ================  =================  ================  =================  =================
+==========================  =======  =================  ================  =================  ================  =================  =================
+figure                      limit    ss_bcs_1p08V_m20C  ff_wcs_1p08V_85C  ff_wcs_1p32V_m20C  ss_bcs_1p32V_85C  sf_typ_1p08V_m20C  fs_typ_1p08V_m20C
+==========================  =======  =================  ================  =================  ================  =================  =================
+startup.settle_us           <= 50    5.33106            8.16039           4.67248            4.55338           5.14195            4.86668
+trim.cascode_margin_mv      >= 0     26.51              32.15             31.21              34.21             31.33              34.23
+trim.code                            8                  10                10                 8                 10                 8
+trim.drift_pct                       32.78              36.83             36.94              32.95             32.17              32.49
+trim.error_pct              <= 5     0.0773             0.1553            0.728              1.145             0.812              1.7
+trim.itest_ua                        1.0059             0.92203           0.92203            1.0059            0.93141            0.98877
+ota.cc_over_cl              <= 0.22  0.1945             0.1944            0.1943             0.1945            0.1944             0.1944
+ota.headroom_mv             >= 0     41.4110            236.8550          462.1790           282.4250          178.3940           88.0290
+ota.noise_uvrms             <= 8     2.991              3.444             2.666              3.638             2.880              2.866
+ota.pm_deg                  >= 55    66.9660            62.1268           64.7645            59.3892           65.9212            67.7270
+ota.psrr_1k_db              >= 55    73.2594            69.4622           76.8801            71.2949           73.5715            73.5196
+ota.pz_ratio_max            <= 1.4   1.0591             1.1974            1.2085             1.3271            1.1072             1.0342
+ota.pz_ratio_min            >= 0.7   0.8320             1.0170            0.9720             1.1371            0.8740             0.8134
+ota.rc_gm6_mid                       13.8991            11.0771           11.1623            11.0006           12.7264            13.4830
+ota.ugf_mhz                 >= 2     3.2008             3.0945            2.9328             3.3836            3.0342             3.0538
+ota2.headroom_mv            >= 0     41.4190            236.8120          462.1670           282.4210          178.3920           88.0150
+ota2.pm_deg                 >= 55    75.2908            75.7203           75.1000            71.7285           75.5715            76.7070
+ota2.pz_ratio_max           <= 1.4   1.0190             1.2017            1.2091             1.3120            1.0823             1.0088
+ota2.pz_ratio_min           >= 0.7   0.7874             1.0056            0.9541             1.1089            0.8394             0.7800
+ota2.rc_gm6_mid                      7.7366             6.1973            6.2729             6.1094            7.1329             7.5177
+ota2.ugf_mhz                >= 2     3.5126             3.1733            3.0977             3.6016            3.2452             3.3021
+clkgen.gap_max_ns           <= 30    10.175             10.8031           9.93084            7.90323           10.3124            10.4404
+clkgen.gap_min_ns           >= 3     9.73205            10.5545           9.74912            7.67741           9.94705            10.0742
+clkgen.lag_min_ns           >= 2     4.64363            5.04931           4.75867            3.71213           4.45751            5.11653
+comparator.decision_ns      <= 50    1.7659             0.8874            0.6377             1.0022            1.3051             1.2009
+comparator.hold_errors      <= 0     0                  0                 0                  0                 0                  0
+comparator.wrong_decisions  <= 0     0                  0                 0                  0                 0                  0
+tgate.ron_max_kohm          <= 10    6.09996            4.74081           2.59802            4.7597            4.40118            4.99712
+dacsel.wrong_enables        <= 0     0                  0                 0                  0                 0                  0
+==========================  =======  =================  ================  =================  ================  =================  =================
 
-The op-amps print the same headroom because their nulling-resistor branches (XM13, XM11
-and XM8) are identical and both run at 1 uA. The figures closest to their limits are the
-headroom at ss_bcs_1p08V_m20C (83.4 mV), the first op-amp's PSRR at ff_wcs_1p08V_85C
-(59.11 dB) and the clock lag at ss_bcs_1p32V_85C (3.71 ns). The lowest phase margin is
-74.063 degrees (ota2 at ss_bcs_1p32V_85C).
+The op-amps print nearly the same headroom because their nulling-resistor branches are
+alike and both run at 1 uA. The figures closest to their limits are the headroom at
+ss_bcs_1p08V_m20C (41.4 mV), the first op-amp's phase margin at ss_bcs_1p32V_85C
+(59.4 degrees) and the clock lag at ss_bcs_1p32V_85C (3.71 ns). The trim bench runs at
+every crossing now: the singular matrix at fs_typ_1p08V_m20C of the first cut came from
+cascodes in triode (Design notes, Cascodes out of saturation at ss, 85 C), and the
+smallest cascode margin at the crossings is 26.5 mV.
 
 Misses
 ------
 
-- bias_trim at fs_typ_1p08V_m20C: the trim bench failed to run, so trim.error_pct is
-  missing. Its IB1 check (``trim_check``) takes operating points at 25, -20 and 85 C in one
-  ngspice run. The 85 C point, which starts from the -20 C solution, printed "Warning:
-  singular matrix: check nodes xdut.xbias.mirror and vdd#branch" during dynamic gmin
-  stepping, and ``meissa/spice.py`` voids a run on that line.
-
-The 25 C point of that run converged without a warning at code 9, with IB1 at
-1.01567 uA (1.6 % from target). When the 85 C point is started on its own, it converges
-without a warning to the same 1.25334 uA. At that point the trim mirror's cascode XMQC
-has 0.12 V across it, against a Vdsat of 0.18 V.
+None at the six crossings.

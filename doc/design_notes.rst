@@ -190,9 +190,21 @@ Wrong decisions and flips in the modulator transient
   only the tolerance matters: at 1e-4 no run at any corner flips or decides wrongly, and
   density, power and the fitted integrator steps agree with 1e-5 (the comparison is in
   Modulator transient settings). No wrong decision or flip remains at the tight setting,
-  so the comparator is left as it is. Every modulator bench and the comparator bench run
-  at gear, reltol 1e-4, and the dc bench prints the swings, flips and wrong decisions as
-  rows, so a recurrence fails CI.
+  so the comparator is left as it is. Every modulator bench runs at reltol 1e-4 (trap
+  with the KLU solver, chosen on the extracted core in Modulator transient settings) and
+  the comparator bench at gear, reltol 1e-4, and the dc bench prints the swings, flips
+  and wrong decisions as rows, so a recurrence fails CI.
+
+Extracted core twice as slow in the modulator
+  With core's layout given, every modulator run took twice as long for the same
+  iterations. The extraction has an instance for every finger (358 MOS in core, 53 of
+  them dummies on one net) and 722 coupling capacitors that join nearly every pair of
+  core's nets, so the PSP models were evaluated for each finger and ngspice's sparse
+  solver spent half of the run factoring a filled-in matrix. The modulator benches now
+  merge parallel fingers into one instance with their count as m and their junctions
+  added, drop the dummies on one net, and use KLU. No node changes, and 64-cycle runs at
+  every corner give the same figures to four digits in half the time or less (Modulator
+  transient settings, On the extracted core).
 
 Edge kick of the first integrator
   With the loop working, the dc runs still show x1 leaving VCM +- 0.30 V for a few tens of

@@ -6,7 +6,9 @@ specification, and each fault found was shown with a failing case. A second read
 the plan added the case R9. The first whole circuit was then reviewed by reading its
 netlists, benches and the waveforms of its CI runs, which added R10 to R15. This table
 keeps each finding with the fix that was taken and the test or run that now covers it.
-Severity is as the review graded it.
+Severity is as the review graded it. Figures on the extracted core come from ``signoff sim
+signoff/meissa.toml`` of the short benches at the revision that drew core's current
+layout; the others name their run or are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +101,8 @@ Severity is as the review graded it.
      - The cause was the solver, not the comparator: short runs at reltol 1e-3, 1e-4 and
        1e-5 at every corner show flips and wrong decisions only at 1e-3, and at 1e-4 the
        density, power and fitted integrator steps agree with 1e-5. Every modulator bench
-       and the comparator bench run at gear, reltol 1e-4.
+       runs at reltol 1e-4 (trap with KLU, which agrees with gear at every corner) and the
+       comparator bench at gear, reltol 1e-4.
      - Own rows loop_x1_swing, loop_x2_swing (at most 0.30 V), loop_q_flips and
        loop_wrong_decisions (0) on the dc runs at every corner and input and in the
        mismatch samples; comparator_sign and comparator_hold on a loop-like sequence
@@ -110,7 +113,7 @@ Severity is as the review graded it.
        whole SNDR budget.
      - blocker
      - Mirror 60u/16u and pair 40u/10u on a 2 uA tail, gm1 sized for the half that
-       passes the mirror pole. 2.7 to 3.7 uVrms on the schematic over the corners.
+       passes the mirror pole. 2.7 to 3.7 uVrms over the corners on the extracted core.
      - Own row ota_noise (at most 8 uVrms, an estimate from .noise) at every corner.
    * - R12
      - tt, output at VCM: Rc gm6 = 14.4 against the cancelling 7.6, so the zero sat at half
@@ -128,8 +131,8 @@ Severity is as the review graded it.
        A0 (61.9 dB).
      - major
      - Longer sinks and M6 raise A0 to 67 to 75 dB, and the mirror's Vsg matches Vsg6 so
-       that the pair's drains sit at one voltage. 69.7 dB or more on the schematic at
-       every corner and output level.
+       that the pair's drains sit at one voltage. 69.3 dB or more on the extracted core
+       at every corner and output level, and 73.7 dB or more in ten mismatch samples.
      - ota_psrr_1k and ota_psrr_1k_mismatch at the worst of three output levels, on the
        extracted core.
    * - R14
@@ -146,5 +149,8 @@ Severity is as the review graded it.
        no setting alone fixed it.
      - major
      - With the settings of R10 the comparison of the remaining settings is in Modulator
-       transient settings. No loosening held at every corner, so none was adopted.
+       transient settings. trap held at every corner and was adopted (14 % fewer
+       iterations than gear); trtol and chgtol failed. On the extracted core the modulator
+       benches merge parallel fingers and use KLU, which halves the time again without
+       changing a node. A 578-cycle dc run still takes about 28 minutes.
      - The README's run-time table and the pending row run_time, with the figures.

@@ -61,7 +61,7 @@ between the bias PMOS array, which feeds IB1, and the input quad, whose TAIL the
 In the channel above the quad, N1 meets the pair's drain, the mirror's drain and XM6's
 gate, and OUT meets XM6's drain and the Miller capacitor's top plate.
 
-The bounding box is 148.1 um by 178.8 um (26,373 um2, the figure ``core.area_um2`` of
+The bounding box is 149.5 um by 178.0 um (26,606 um2, the figure ``core.area_um2`` of
 sign-off), 74 % of the first layout's 35,564 um2, although the input pair, the mirror,
 XM6 and the capacitor have grown several times over. The mirror's two lines of 10 um by
 16 um fingers set the width.
@@ -115,8 +115,8 @@ Checks
 
 ``signoff/core.toml`` checks the layout against ``cells/core.spice`` (DRC in the kit's
 deck, LVS, extraction) and runs two benches on the extracted netlist. ``core_ac`` trims
-core at 25 C, loads its output with a 33.4 um square cap_cmim (1.68 pF, the
-integrating-phase load at tt) and reads the phase margin in unity feedback, as the ota
+core at 25 C, loads its output with a 37.8 um square cap_cmim (2.14 pF, the
+integrating-phase load at tt with the input pair's gate on the summing node) and reads the phase margin in unity feedback, as the ota
 bench does. ``drc_rules`` measures two of the kit's rules in a script of our own on the
 built GDS: every N+ active outside the n-well within 20 um of a contacted substrate tie
 (LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2. Two planted
@@ -128,12 +128,16 @@ capacitance, 50 of them in core. Such nodes make ngspice's first operating-point
 singular at some corners, so the core configuration adds a 1e15 Ohm shunt to every node
 (``rshunt``, 1 fA at 1 V).
 
+The core_ac figures on the extracted layout, from ``signoff run signoff/core.toml`` of this
+revision (SIGNOFF PASS, core_pm worst 61.3 degrees at ff):
+
 =================  ========  ========  ========  =========
 core_ac            tt 25 C   ss 85 C   ss -20 C  ff -20 C
 =================  ========  ========  ========  =========
 trim code          9         13        13        5
-UGF (MHz)          3.72      3.56      3.46      3.84
-phase margin (°)   58.9      58.3      65.0      58.4
+UGF (MHz)          3.38      3.23      3.19      3.49
+phase margin (°)   61.9      61.5      67.5      61.3
+A0 (dB)            73.2      69.5      72.4      76.5
 =================  ========  ========  ========  =========
 
 ``drc_rules`` counts 234 N+ areas, 10 substrate ties, no LU.b violation and no wide-space
@@ -146,7 +150,8 @@ The extracted core in the modulator's benches
 the extracted, flat netlist. The ota bench finds the Miller capacitor, the devices on the
 load-pole node N1 (every finger, by its nets) and N1's wiring there, and adds that wiring
 (97 fF of plain capacitance, a quarter of it to OUT) to C1. The figures below are the ota
-bench on the extracted core, worst of the three output levels, with ``rshunt=1e15`` in the
+bench on the extracted core, worst of the three output levels, from ``signoff sim
+signoff/meissa.toml`` of the short benches at this revision, with ``rshunt=1e15`` in the
 simulator options as in the core configuration. Without it, the first operating point of
 the production trim is singular on the extracted core.
 
@@ -154,27 +159,29 @@ the production trim is singular on the extracted core.
 ota                 tt 25 C   ss 85 C   ss -20 C  ff -20 C
 ==================  ========  ========  ========  =========
 trim code           9         13        13        5
-phase margin (°)    62.4      65.5      70.5      59.2
-UGF (MHz)           3.39      3.15      3.00      3.60
-PSRR 1 kHz (dB)     74.6      69.5      73.2      78.9
-PSRR 100 kHz (dB)   37.6      36.8      36.2      38.2
+phase margin (°)    63.8      66.1      71.2      61.2
+UGF (MHz)           3.12      2.91      2.80      3.29
+PSRR 1 kHz (dB)     74.2      69.3      72.8      77.9
+PSRR 100 kHz (dB)   36.5      35.7      35.1      37.2
 noise (µVrms)       3.13      3.73      2.99      2.67
-pz ratio, least     1.085     1.016     0.819     1.204
-pz ratio, largest   1.318     1.203     1.045     1.498
-Cc/CL               0.208     0.208     0.208     0.208
+pz ratio, least     0.979     0.920     0.743     1.082
+pz ratio, largest   1.188     1.089     0.948     1.346
+Cc/CL               0.194     0.195     0.195     0.194
 headroom (mV)       253       51        43        464
 ==================  ========  ========  ========  =========
 
-The pole-zero ratio misses its upper bound of 1.4 at ff, -20 C, with the output at its low
-level. N1's wiring raises C1 from about 0.33 pF to 0.43 pF and moves the load pole down by
-about 14 %, while the nulling resistor was centred for C1 without wiring. Most of that
-wiring is the mirror's: its drains spread over both lines of the 142 um wide mirror, so
-N1 runs along two channels beside D1 and OUT.
-Clustering XM4 in the middle of the mirror's lines and moving the output stage next to the
-quad took only 8 fF off N1, so the margin has to come from the nulling resistor's sizing
-with C1 as extracted.
+In the first layout the pole-zero ratio missed its upper bound of 1.4 at ff, -20 C (1.498),
+with the output at its low level. N1's wiring raises C1 from about 0.33 pF to 0.43 pF and
+moves the load pole down by about 14 %, while the nulling resistor was centred for C1
+without wiring. Most of that wiring is the mirror's: its drains spread over both lines of
+the 142 um wide mirror, so N1 runs along two channels beside D1 and OUT. Clustering XM4 in
+the middle of the mirror's lines and moving the output stage next to the quad took only
+8 fF off N1, so the margin came from the nulling resistor's sizing with C1 as extracted:
+XM9 went to 8.75 um in two fingers and Cc to 16.6 um square (0.42 pF), which gives the
+table above.
 
-The start-up bench settles in 4.67 µs at tt and 4.36 µs at ss, 85 C on the extracted core
-(limit 50 µs). The trim bench reads ITEST on the extracted core (0.813 µA at code 8 at
-ss, 85 C) but then stops, because it probes the bias devices by their schematic names
-(``xdut.xota.xmb``, ``xdut.xbias.xmn2`` and so on), which the flat netlist does not have.
+In the same run the start-up bench settles in 4.2 to 5.8 µs on the extracted core (limit
+50 µs, worst at ss, -20 C). The trim bench finds the bias devices of the flat netlist by
+their nets: the trim error after the 25 C trim is 0.35 to 1.38 % over the corners and at
+most 2.74 % in ten mismatch samples (limit 5 %), the smallest cascode margin is 24.8 mV
+(ff, -20 C), and the trimmed current drifts by 32 to 35 % from -20 to 85 C (reported).

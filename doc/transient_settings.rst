@@ -1,12 +1,14 @@
 Modulator transient settings
 ============================
 
-The whole-modulator benches (dc, ramp and sine) run ngspice with ``method=gear``,
-``reltol=1e-4`` and a maximum step of 50 ns (``meissa/modulator.py``). This page keeps the
-comparison that chose them. The loop is a bistable latch driven by a chain of sharp clock
-edges, and with the default tolerance the solver can land the StrongARM latch in its other
-state at an edge. The bitstream is then no longer the circuit's, even though the density
-rows still pass, because the counted bits are the bits that were fed back.
+The whole-modulator benches (dc, ramp and sine) run ngspice with ``method=trap``,
+``reltol=1e-4``, the KLU solver with ``rshunt=1e15`` and a maximum step of 50 ns
+(``meissa/modulator.py``), on the leaf cells with the extracted core's parallel fingers
+merged. This page keeps the comparisons that chose them. The loop is a bistable latch
+driven by a chain of sharp clock edges, and with the default tolerance the solver can land
+the StrongARM latch in its other state at an edge. The bitstream is then no longer the
+circuit's, even though the density rows still pass, because the counted bits are the bits
+that were fed back.
 
 How the settings were judged
 ----------------------------
@@ -33,7 +35,7 @@ Results
 -------
 
 Flips and wrong decisions over the 46 judged decisions, and the Newton iterations of the
-whole 64-cycle run. A dash was not run.
+whole 64-cycle run, on the schematics. A dash was not run.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +126,117 @@ models.
 
 Two loosenings each held at two corners and together failed at all four (trap with
 trtol 20), and a larger charge tolerance failed at once, so the margin to a wrong
-bitstream is small. We keep gear at reltol 1e-4 with no further loosening and accept
-the run time. With the extra PSP switches set off by ``altermod`` the run gave the same
-iteration count and figures to the last digit. We did not check whether the models took
-those switches, so that line shows nothing either way, and it was not pursued.
+bitstream is small. With the extra PSP switches set off by ``altermod`` the run gave the
+same iteration count and figures to the last digit. We did not check whether the models
+took those switches, so that line shows nothing either way, and it was not pursued.
+
+On the extracted core
+---------------------
+
+With core drawn, every modulator bench simulates the extracted core, which made each run
+about twice as slow as on the schematic for the same iterations. The extraction has one
+instance for every finger that the layout draws, 358 MOS in core where the schematic has
+a few dozen, with 53 dummies whose four terminals sit on one net, and 912 capacitors, 722
+of them couplings between two of core's 137 nets (629 below 1 fF, 242 below 10 aF).
+
+Two changes win that back without changing a node of the circuit.
+
+- Merged fingers. ``spice.merged_fingers`` drops every kit MOS whose four terminals are
+  one net (no current flows and no node sees its charge) and merges fingers with the
+  same model, nets and sizes into one instance with ``m`` set to their count and their
+  junction areas and perimeters added, each to the terminal that it belongs to. The kit's
+  subcircuit hands ``m`` to PSP's MULT, which scales currents, charges and junctions
+  alike, so the merged device is the fingers' sum. A finger whose source area is 0 has its
+  junctions computed by the kit from its drain-source order, so it merges only with
+  fingers of the same order. The whole modulator then has 195 PSP instances, as on the
+  schematic. Under mismatch the merged device draws once, with the kit's
+  sigma / sqrt(m W L): the distribution of the fingers' mean, though not the same draw.
+  The ota, ota2, trim, startup and core_ac benches keep every finger, because they find
+  devices by their nets and count fingers, and they are short.
+- KLU. With the fingers merged, ngspice's default sparse solver spent half of the run
+  factoring the matrix: the couplings join nearly every pair of core's nets, and the
+  factor fills in (12 cycles at tt: 13.3 s of factoring in 41.5 s, against 1.8 s on the
+  schematic). KLU factors the same matrix in 2.7 s. Without ``rshunt`` KLU stops at the
+  first time point with a singular matrix at VREFN, which is also where the schematic
+  run at ss, 85 C failed in the table above; ``rshunt=1e15``, which the signoff
+  configuration sets for every bench, puts 1e15 Ohm from every node to ground and lets
+  it run.
+
+64-cycle runs of the extracted core, vin = 0.03 V, judged as above; seconds are the wall
+time of one run with three to eight runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt_1p20V_25C
+     - ss_1p08V_85C
+     - ss_1p08V_m20C
+     - ff_1p32V_m20C
+     - Iterations, seconds at tt
+   * - gear, reltol 1e-4, fingers merged
+     - none
+     - none
+     - none
+     - none
+     - 214 k, 318 s
+   * - trap, reltol 1e-4, every finger
+     - none
+     - none
+     - none
+     - none
+     - 183 k, 567 s
+   * - trap, reltol 1e-4, fingers merged
+     - none
+     - none
+     - none
+     - none
+     - 184 k, 273 s
+   * - trap, reltol 1e-4, KLU, rshunt 1e15, fingers merged (chosen)
+     - none
+     - none
+     - none
+     - none
+     - 183 k, 192 s
+
+Every run of this table gives the same density at each corner (0.5217, 0.5435 at ss,
+85 C), the supply power within 0.03 % of the gear run (29.55 uW at tt, 29.25 uW at ss,
+85 C, 17.70 uW at ss, -20 C, 31.31 uW at ff), x1 steps of 75.0 mV a bit and x2 steps of
+0.249 x1 and 37.3 to 37.4 mV a bit at every corner, and the swings within 1 mV. Merging
+the fingers moves no figure beyond the fourth digit, and halves the time. trap alone,
+which the first table showed holding at tt and ff, holds at all four corners here and
+takes 14 % fewer iterations than gear. A 24-cycle run with ``itl4=40`` took the same
+iterations to the count, so the rejected time points (about a quarter) come from the
+truncation error, not from Newton limits.
+
+Looser tolerances on the extracted core, with trap and KLU (64-cycle runs, vin = 0.03 and
+0.24 V at every corner, against reltol 1e-4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - Flips and wrong decisions
+     - Iterations at tt, vin 0.03 V
+   * - 1e-4 (chosen)
+     - none in eight runs
+     - 183 k
+   * - 2e-4
+     - none in eight runs; x1's largest excursion 28 mV larger at ss, 85 C, vin 0.03 V
+     - 153 k
+   * - 3e-4
+     - in six of eight runs: 17 and 24 flips at tt, 1 to 3 wrong decisions at the
+       other corners
+     - 124 k
+
+reltol 2e-4 held, but 3e-4 fails at every corner, and at 2e-4 x1's waveform already
+moves, so the margin is too thin for 17 % fewer iterations. We keep 1e-4.
+
+A single 64-cycle run on the schematic takes 143 s on an idle core, and the chosen
+setting on the extracted core takes about 190 s. A 578-cycle dc run takes about 28
+minutes: about 330 time points and 2,900 Newton iterations a clock cycle at about
+0.9 ms an iteration, nearly all of it in the PSP models. That is seven times the plan's 4
+minutes, and stays open as run_time in signoff/pending. The iterations sit in the 50 ns
+after each clock edge, where the switches, the latch and dacsel move one after another
+and the truncation error must hold at reltol 1e-4; no setting that we tried took them
+away without moving the bitstream.

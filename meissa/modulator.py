@@ -36,7 +36,12 @@ wrdata modulator.txt {written}
 """
 
 
-def simulate(name, source, cycles, probes=(), options=OPTIONS, tmax=TMAX, corner_name=None, minutes=60,
+# ngspice's time-out: a signoff run shares each core among three simulations, so a run
+# may take several times its time on an idle core (a 578-cycle dc run about 25 minutes)
+MINUTES = 230
+
+
+def simulate(name, source, cycles, probes=(), options=OPTIONS, tmax=TMAX, corner_name=None, minutes=MINUTES,
              switches=None, merge=True):
     """Run meissa_analog for cycles clock periods with VINI driven by source.
 

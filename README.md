@@ -9,8 +9,11 @@ Rc = (1/gm6)(1 + CL/Cc) holds across process for the integrating-phase load. A t
 constant-gm bias feeds both op-amps, a StrongARM comparator with an SR latch makes the
 decision, and a non-overlapping clock generator drives the transmission-gate switches.
 
-This is the first cut: every block is hand-written SPICE on the kit's sg13_lv MOS,
-cap_cmim and rppd devices, simulated as a whole in ngspice. Nothing is drawn yet.
+Every block is hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and rppd devices,
+simulated as a whole in ngspice. core (the bias block and the first op-amp) is drawn in
+Magic from the kit's device generators, and every bench that holds core simulates its
+extracted netlist. The Python model, the control logic meissa_ctrl and the datasheet are
+not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -34,10 +37,14 @@ cap_cmim and rppd devices, simulated as a whole in ngspice. Nothing is drawn yet
 | dacsel | cells/dacsel.spice | reference-switch enables from Q during φ2d |
 | int1, int2, meissa_analog | cells/ | composites: the two integrators and the modulator |
 
-VCM is chosen in doc/common_mode.rst, the design failures met on the way are in
-doc/design_notes.rst, the review findings and what covers them are in
-doc/design_review.rst, and the short benches at the crossing corners are in
-doc/crossings.rst.
+| Document | File | Contents |
+|---|---|---|
+| Choice of VCM | doc/common_mode.rst | the choice of VCM |
+| Design notes | doc/design_notes.rst | each design failure met, with its cause and fix |
+| Design review | doc/design_review.rst | the review findings and the test or run that covers each |
+| Crossing corners | doc/crossings.rst | the short benches at the six crossings of the corner ranges |
+| Modulator transient settings | doc/transient_settings.rst | the simulator settings of the modulator benches and the comparison that chose them |
+| Drawn core | doc/layout.rst | core's floorplan, matching, checks and its figures on the extracted netlist |
 
 ## Results
 
@@ -84,10 +91,15 @@ Rc·gm6/(1 + CL/Cc) is 2.48.
 ## Commands
 
 `make` runs the main job: the ramp and the sine through the modulator at the typical
-corner, printing their figures. `make test` runs what CI runs: the unit tests of the
-measurement and trim code, `signoff run` on every configuration in signoff/, and a
-print of signoff/pending. `make crossings` runs the short benches at the crossing
-corners (outside CI).
+corner, printing their figures. `make layout` draws core with Magic (layout/core.tcl) into
+build/layout/core.gds; the GDS is built, never committed. `make test` runs what CI runs:
+the unit tests of the measurement, trim, netlist and rule-check code, the layout, `signoff
+run` on every configuration in signoff/ (signoff/core.toml: core's DRC, LVS and its
+extracted benches; signoff/meissa.toml: the whole macro), and a print of signoff/pending.
+Outside CI, `python3 benches/crossings.py --leaves FILE` runs the short benches at the
+crossing corners on the leaf cells as a signoff run handed them (FILE is any bench's
+cells.spice under build/signoff/meissa/spec, with core extracted), and
+`python3 benches/settings_study.py` compares simulator settings on short modulator runs.
 
 The project needs the `signoff` command, which is installed on the machine and is the
 project's sign-off. Only a last line of SIGNOFF PASS is signed off. While rows stand in
@@ -114,6 +126,11 @@ Newton iteration of the whole modulator) over some 500 time points a clock cycle
 
 The modulator benches (dc, ramp and sine) switch the kit's PSP gate-current model off
 in every MOS with `altermod`, because with it ngspice stops those transients at clock
-edges with "timestep too small". The gate currents it models are picoamperes. Every
-other bench runs the kit's models unchanged. The reason and the evidence are in
-doc/design_notes.rst.
+edges with "timestep too small". The gate currents it models are picoamperes. They run
+at reltol 1e-4 with trap integration and the KLU solver, because at the default tolerance
+the solver lands the comparator's latch in the wrong state, and they merge the extracted
+core's parallel fingers into one instance each, which changes no node and halves the run
+time. Every other bench runs the kit's models unchanged, with every finger. The reasons
+and the comparisons are in Design notes and Modulator transient settings. Every
+configuration sets `rshunt=1e15` (1 fA at 1 V), because the extracted rppd bodies are
+nodes that hold only capacitance and make the first operating point singular.
