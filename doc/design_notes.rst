@@ -206,6 +206,20 @@ Extracted core twice as slow in the modulator
   every corner give the same figures to four digits in half the time or less (Modulator
   transient settings, On the extracted core).
 
+Singular first operating point of a mismatch sample
+  In the clean-clone CI run, mismatch sample 1 of the dc rows (tt, vin = 0.24 V) was
+  voided by "Warning: singular matrix: check node xdut.x1". The transient itself had run
+  to its end. The warning came from the operating point that ngspice takes before the
+  transient, with VDD at 0 V: every device is off, x1 is held only by capacitors and the
+  1e15 Ohm shunt, and KLU's pivot test called the matrix singular before ngspice's gmin
+  stepping found the point. The dc, ramp and sine decks now start the transient with
+  ``uic``, from every node at 0 V, which is the chip's own state before power-up, so no
+  operating point of an unpowered circuit is needed. The references, VCM and the input
+  reach their values through their source resistances within nanoseconds, long before
+  the 10 us supply ramp ends. A 20 us run of the failing sample starts without a warning
+  with ``uic``; 64-cycle runs at every corner are compared in Modulator transient
+  settings.
+
 Edge kick of the first integrator
   With the loop working, the dc runs still show x1 leaving VCM +- 0.30 V for a few tens of
   nanoseconds at the start of phi2d: at tt with vin = 0.24 V, x1 falls from 0.01 V to
@@ -215,7 +229,8 @@ Edge kick of the first integrator
   node follows by Cs1/(Cs1 + C at the summing node), about 0.7. At that speed the Miller
   path is held off by Rc (Rc Cc is about 20 ns), so the output follows the summing node
   through Ci1. The op-amp then settles within the phase: the integrator states at the ends
-  of the phases stay within 0.21 V of VCM (x1) and 0.13 V (x2) at 0.8 of full scale, as the
+  of the phases stay within 0.21 V of VCM (x1) and 0.13 V (x2) at 0.8 of full scale on the
+  schematic, and within 0.23 V and 0.16 V in the dc runs on the extracted core, as the
   plan's loop predicts, and the fitted per-cycle steps match the capacitor ratios to four
   digits. The dc bench prints both figures: x1_swing_v and x2_swing_v from the whole
   waveform, and x1_settled_v and x2_settled_v at the ends of the phases. The rows on the

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading and hand calculation against the
 specification, and each fault found was shown with a failing case. A second reading of
 the plan added the case R9. The first whole circuit was then reviewed by reading its
-netlists, benches and the waveforms of its CI runs, which added R10 to R15. This table
+netlists, benches and the waveforms of its CI runs, which added R10 to R16. This table
 keeps each finding with the fix that was taken and the test or run that now covers it.
 Severity is as the review graded it. Figures on the extracted core come from ``signoff sim
 signoff/meissa.toml`` of the short benches at the revision that drew core's current
@@ -154,3 +154,15 @@ layout; the others name their run or are from the schematic.
        benches merge parallel fingers and use KLU, which halves the time again without
        changing a node. A 578-cycle dc run still takes about 28 minutes.
      - The README's run-time table and the pending row run_time, with the figures.
+   * - R16
+     - With the loop working, x1's waveform still leaves VCM by 0.30 to 0.36 V for about
+       40 ns after each phi2d edge (tt, vin = 0.24 V: 0.356 V): the reference switch steps
+       Cs1's bottom plate by up to 0.54 V, the summing node follows, and the output
+       follows it through Ci1 before the op-amp can answer. The states at the ends of the
+       phases stay within 0.23 V.
+     - major
+     - None yet. A slower reference edge or a stiffer output at the kick is still to be
+       tried (Design notes, Edge kick of the first integrator).
+     - Own rows loop_x1_swing and loop_x1_swing_mismatch, which miss and stand in
+       signoff/pending with the figures; loop_x1_settled and loop_x2_settled on the
+       states at the ends of the phases, which hold.

@@ -4,7 +4,9 @@ Modulator transient settings
 The whole-modulator benches (dc, ramp and sine) run ngspice with ``method=trap``,
 ``reltol=1e-4``, the KLU solver with ``rshunt=1e15`` and a maximum step of 50 ns
 (``meissa/modulator.py``), on the leaf cells with the extracted core's parallel fingers
-merged. This page keeps the comparisons that chose them. The loop is a bistable latch
+merged. The transient starts with ``uic`` from every node at 0 V, the chip's state before
+power-up (Design notes, Singular first operating point of a mismatch sample). This page
+keeps the comparisons that chose them. The loop is a bistable latch
 driven by a chain of sharp clock edges, and with the default tolerance the solver can land
 the StrongARM latch in its other state at an edge. The bitstream is then no longer the
 circuit's, even though the density rows still pass, because the counted bits are the bits
@@ -231,6 +233,13 @@ Looser tolerances on the extracted core, with trap and KLU (64-cycle runs, vin =
 
 reltol 2e-4 held, but 3e-4 fails at every corner, and at 2e-4 x1's waveform already
 moves, so the margin is too thin for 17 % fewer iterations. We keep 1e-4.
+
+Starting from every node at 0 V (``uic``) rather than from the operating point of the
+unpowered circuit, the eight 64-cycle runs of the chosen setting at every corner and at
+vin = 0.03 and 0.24 V again give no flip and no wrong decision, the supply power within
+0.6 %, and x1 steps of 75.0 mV a bit with x2 at 0.249 x1 at vin = 0.03 V. The judged
+window of these short runs starts at cycle 17, inside the start-up, so the densities and
+swings of the runs differ by the start; the dc bench counts after 64 cycles.
 
 A single 64-cycle run on the schematic takes 143 s on an idle core, and the chosen
 setting on the extracted core takes about 190 s. A 578-cycle dc run takes about 28

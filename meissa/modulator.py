@@ -24,7 +24,7 @@ DECK = """
 .options {options}
 VVIN VINI 0 {source}
 .save {saved}
-.tran {tmax} {tstop} 0 {tmax}
+.tran {tmax} {tstop} 0 {tmax} uic
 .control
 set wr_singlescale
 set wr_vecnames

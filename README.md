@@ -48,45 +48,64 @@ not built yet (signoff/pending).
 
 ## Results
 
-Every figure below comes from the schematics (no layout is extracted yet) in one
-whole `signoff run signoff/meissa.toml` of this revision. The worst value is over the four
+Every figure below comes from the whole `signoff run signoff/meissa.toml` of the
+clean-clone CI run of revision 44bffc6, the last revision whose circuits and benches
+differ from this one only in the modulator decks' start (they now start from every node
+at 0 V, Design notes, Singular first operating point of a mismatch sample), and in the
+planted op-amp fault. Source says what was simulated: "extracted" where the bench holds
+core and simulates its extracted layout (the other cells of that bench from their
+schematics), "schematic" where the bench holds no core. The worst value is over the four
 corners (tt 1.20 V 25 C; ss 1.08 V 85 C; ss 1.08 V -20 C; ff 1.32 V -20 C) unless the row
 is held to the typical corner. Mismatch rows use fixed-seed samples at typical.
 
-| Row | Limit | Typical | Worst (corner) | Bench |
-|---|---|---|---|---|
-| modulator_dc, density error, vin -0.24, 0.03, 0.24 V | ≤ 1 % | 0.23 % | 0.66 % (ss 85 C, 0.03 V) | dc |
-| modulator_dc_mismatch, 5 samples, vin 0.24 V | ≤ 1 % | | 0.43 % | dc |
-| ramp, worst decimated deviation | ≤ 1 % | 0.27 % | typical only | ramp |
-| sine, -6 dBFS 250 Hz, worst decimated deviation | ≤ 1 % | 0.25 % | typical only | sine |
-| power | ≤ 120 uW | 32.5 uW (vin 0.24 V) | typical only | dc |
-| bias_startup | ≤ 50 us | 0.89 us | 2.12 us (ss 85 C) | startup |
-| ota_pm | ≥ 55 deg | 78.2 deg | 70.3 deg (ff) | ota |
-| ota_ugf | ≥ 2 MHz | 3.60 MHz | 3.12 MHz (ss 85 C) | ota |
-| ota_psrr_1k | ≥ 55 dB | 63.9 dB | 58.5 dB (ss 85 C) | ota |
-| ota_psrr_1k_mismatch, 10 samples | ≥ 55 dB | | 63.0 dB | ota |
-| ota_psrr_100k (stretch) | ≥ 25 dB | 31.5 dB | 30.0 dB (ss 85 C) | ota |
-| ota2_pm | ≥ 55 deg | 76.2 deg | 71.0 deg (ff) | ota2 |
-| bias_trim, after the 25 C trim | ≤ 5 % | 1.00 % (code 8) | 1.30 % (ss 85 C) | trim |
-| bias_trim_mismatch, 10 samples | ≤ 5 % | | 3.61 % | trim |
-| bias_drift, -20 to 85 C (reported) | | 22.7 % | 26.7 % | trim |
-| ota_headroom, R1 rule margin (own row) | ≥ 0 mV | 306 mV | 83.2 mV (ss -20 C) | ota |
-| ota2_headroom (own row) | ≥ 0 mV | 306 mV | 83.2 mV (ss -20 C) | ota2 |
-| ota2_ugf (own row) | ≥ 2 MHz | 3.31 MHz | 2.85 MHz (ss 85 C) | ota2 |
-| clock_gap, smallest (own row) | ≥ 3 ns | 9.07 ns | 6.88 ns (ff) | clkgen |
-| clock_gap_max (own row) | ≤ 30 ns | 9.33 ns | 13.9 ns (ss -20 C) | clkgen |
-| clock_lag, smallest (own row) | ≥ 2 ns | 4.37 ns | 3.37 ns (ff) | clkgen |
-| comparator_decision, 1 mV (own row) | ≤ 50 ns | 0.91 ns | 1.93 ns (ss -20 C) | comparator |
-| comparator_sign, ±1 mV (own row) | 0 | 0 | 0 | comparator |
-| dacsel_function (own row) | 0 | 0 | 0 | dacsel |
-| tgate_ron (own row) | ≤ 10 kOhm | 5.17 kOhm | 6.34 kOhm (ss 85 C) | tgate |
+| Row | Limit | Typical | Worst (corner) | Bench | Source |
+|---|---|---|---|---|---|
+| modulator_dc, density error, vin -0.24, 0.03, 0.24 V | ≤ 1 % | 0.04 to 0.16 % | 0.27 % (ss -20 C, 0.03 V) | dc | extracted |
+| modulator_dc_mismatch, 5 samples, vin 0.24 V | ≤ 1 % | | 4 of 5 samples ran; sample 1 was voided (see above) | dc | extracted |
+| ramp, worst decimated deviation | ≤ 1 % | 0.049 % | typical only | ramp | extracted |
+| sine, -6 dBFS 250 Hz, worst decimated deviation | ≤ 1 % | 0.040 % | typical only | sine | extracted |
+| power | ≤ 120 uW | 29.3 to 29.8 uW | typical only | dc | extracted |
+| bias_startup | ≤ 50 us | 4.67 us | 5.78 us (ss -20 C) | startup | extracted |
+| ota_pm | ≥ 55 deg | 63.8 deg | 61.2 deg (ff) | ota | extracted |
+| ota_ugf | ≥ 2 MHz | 3.12 MHz | 2.80 MHz (ss -20 C) | ota | extracted |
+| ota_psrr_1k | ≥ 55 dB | 74.2 dB | 69.3 dB (ss 85 C) | ota | extracted |
+| ota_psrr_1k_mismatch, 10 samples | ≥ 55 dB | | 73.7 dB | ota | extracted |
+| ota_psrr_100k (stretch) | ≥ 25 dB | 36.5 dB | 35.1 dB (ss -20 C) | ota | extracted |
+| ota2_pm | ≥ 55 deg | 74.5 deg | 70.6 deg (ff) | ota2 | extracted |
+| bias_trim, after the 25 C trim | ≤ 5 % | 0.35 % (code 9) | 1.38 % (ss) | trim | extracted |
+| bias_trim_mismatch, 10 samples | ≤ 5 % | | 2.74 % | trim | extracted |
+| bias_drift, -20 to 85 C (reported) | | 31.9 % | 34.9 % (ff) | trim | extracted |
+| core_pm, core alone (core configuration) | ≥ 55 deg | 61.9 deg | 61.3 deg (ff) | core_ac | extracted |
+| ota_headroom, R1 rule margin (own row) | ≥ 0 mV | 253 mV | 42.7 mV (ss -20 C) | ota | extracted |
+| ota_noise, 0.5 to 250 Hz, estimate from .noise (own row) | ≤ 8 uVrms | 3.13 uVrms | 3.73 uVrms (ss 85 C) | ota | extracted |
+| ota_pz_ratio_low / high, zero over load pole (own rows) | 0.7 to 1.4 | 0.98 to 1.19 | 0.743 (ss -20 C), 1.346 (ff) | ota | extracted |
+| ota_cc_over_cl (own row) | ≤ 0.22 | 0.194 | 0.195 (ss 85 C) | ota | extracted |
+| ota2_pz_ratio_low / high (own rows) | 0.7 to 1.4 | 0.95 to 1.18 | 0.716 (ss -20 C), 1.324 (ff) | ota2 | extracted |
+| ota2_headroom (own row) | ≥ 0 mV | 253 mV | 42.7 mV (ss -20 C) | ota2 | extracted |
+| ota2_ugf (own row) | ≥ 2 MHz | 3.32 MHz | 2.93 MHz (ss -20 C) | ota2 | extracted |
+| trim_cascode_margin (own row) | ≥ 0 mV | 36.6 mV | 24.8 mV (ff) | trim | extracted |
+| loop_x1_swing, x1's waveform (own row) | ≤ 0.30 V | 0.31 to 0.36 V | 0.356 V (tt, 0.24 V): misses, pending | dc | extracted |
+| loop_x2_swing (own row) | ≤ 0.30 V | 0.11 to 0.18 V | 0.185 V (ss -20 C, 0.24 V) | dc | extracted |
+| loop_x1_settled, ends of the phases (own row) | ≤ 0.30 V | 0.13 to 0.23 V | 0.230 V (tt, -0.24 V) | dc | extracted |
+| loop_x2_settled (own row) | ≤ 0.30 V | 0.05 to 0.16 V | 0.158 V (tt, 0.24 V) | dc | extracted |
+| loop_q_flips, loop_wrong_decisions (own rows) | 0 | 0 | 0 | dc | extracted |
+| clock_gap, smallest (own row) | ≥ 3 ns | 9.07 ns | 6.88 ns (ff) | clkgen | schematic |
+| clock_gap_max (own row) | ≤ 30 ns | 9.33 ns | 13.9 ns (ss -20 C) | clkgen | schematic |
+| clock_lag, smallest (own row) | ≥ 2 ns | 4.37 ns | 3.37 ns (ff) | clkgen | schematic |
+| comparator_decision, 1 mV (own row) | ≤ 50 ns | 0.94 ns | 1.89 ns (ss -20 C) | comparator | schematic |
+| comparator_sign, comparator_hold (own rows) | 0 | 0 | 0 | comparator | schematic |
+| dacsel_function (own row) | 0 | 0 | 0 | dacsel | schematic |
+| tgate_ron (own row) | ≤ 10 kOhm | 5.17 kOhm | 6.34 kOhm (ss 85 C) | tgate | schematic |
+| lu_b, wide_space, own rule counts on the drawn core (core configuration) | 0 | 0 | 0 | drc_rules | layout |
 
-Not built yet, and listed in signoff/pending: the Python model (rows sndr, noise and
-model_agree), the control logic meissa_ctrl with its bench and flow (rows logic_bench,
-logic_reset, logic_route, logic_setup and logic_hold), the drawn and extracted core, the
-own DRC script, and the planted faults other than the op-amp one. At the typical corner
-the first op-amp's integrating-phase load is 1.68 pF, Cc/CL is 0.21 and
-Rc·gm6/(1 + CL/Cc) is 2.48.
+core is 149.5 um by 178.0 um, 26,606 um² (`core.area_um2` of `signoff run
+signoff/core.toml`, which passes DRC in the kit's deck, LVS and core_pm). The mismatch
+samples of the loop rows were four of five in that run for the same reason as
+modulator_dc_mismatch. Not built yet, and listed in signoff/pending: the Python model
+(rows sndr, noise and model_agree), the control logic meissa_ctrl with its bench and flow
+(rows logic_bench, logic_reset, logic_route, logic_setup and logic_hold), the datasheet,
+and the planted model and logic faults. At the typical corner the first op-amp's
+integrating-phase load is 2.14 pF with the input pair's gate on the summing node.
 
 ## Commands
 
@@ -107,20 +126,25 @@ signoff/pending its verdict is SIGNOFF OPEN.
 
 ## Run times
 
-Measured on this machine (8 cores) in the whole signoff run above, with eight
-simulations sharing the cores.
+Measured on this machine (8 cores, AMD EPYC) in the clean-clone CI run of revision
+44bffc6 (`HOME` empty, `.ci/run`), where `make test` runs `signoff run -j 24`: three
+simulations a core, so that all seventeen dc runs, the ramp and the sine start at once,
+and the dc runs at a lower priority leave the cores to the sine first.
 
 | Run | Measured | Plan |
 |---|---|---|
-| dc, 64 + 512 cycles, one core | 10 to 11 min at ss, 13 to 14 min at tt, 15 to 17 min at ff | 4 min |
-| ramp, 64 + 512 cycles, one core | 13 min | |
-| sine, 64 + 1024 cycles, one core | 25 min | |
-| `signoff run signoff/meissa.toml`, whole | 52 min wall, 271 CPU-minutes | |
-| `.ci/run` on a clean clone (unit tests, whole signoff run, fault) | 62 min wall | 30 min |
+| dc, 64 + 512 cycles, one core | 28 CPU-minutes each in the CI run (77 min wall there, at low priority among 24); 25 to 29 min wall with seven runs sharing the cores in a `signoff run -j 7` of revision fc438d8 | 4 min |
+| ramp, 64 + 512 cycles, one core | under 31 min wall in the CI run | |
+| sine, 64 + 1024 cycles, one core | 52 to 61 min wall in the CI run | |
+| 64-cycle study run, tt, idle core | 143 s on the schematic, about 190 s on the extracted core | |
+| `signoff run signoff/core.toml`, whole | 30 s wall, 1.6 CPU-minutes | |
+| `.ci/run` on a clean clone (installs, unit tests, layout, both configurations, faults) | 76 min wall, 591 CPU-minutes | 30 min |
 
-Both the dc run and the whole of CI miss the plan's budgets, which stays open in
-signoff/pending. Most of the time is the evaluation of the PSP models (about 0.8 ms per
-Newton iteration of the whole modulator) over some 500 time points a clock cycle.
+The whole CI needs about 590 CPU-minutes, so a machine with 2 cores would take about
+five hours, beyond CI's 120 minutes. The dc run and the whole of CI miss the plan's
+budgets, which stays open in signoff/pending as run_time. The time is the evaluation of
+the PSP models over about 2,900 Newton iterations a clock cycle at reltol 1e-4, which
+the latch needs (Modulator transient settings).
 
 ## Simulation notes
 
