@@ -36,6 +36,7 @@ not built yet (signoff/pending).
 | tgate | cells/tgate.spice | transmission gate, one size for every switch |
 | dacsel | cells/dacsel.spice | reference-switch enables from Q during φ2d |
 | int1, int2, meissa_analog | cells/ | composites: the two integrators and the modulator |
+| core, drawn | layout/core.tcl | Magic script that draws core from the kit's device generators (make layout) |
 
 | Document | File | Contents |
 |---|---|---|
@@ -48,21 +49,20 @@ not built yet (signoff/pending).
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/meissa.toml` of the
-clean-clone CI run of revision 44bffc6, the last revision whose circuits and benches
-differ from this one only in the modulator decks' start (they now start from every node
-at 0 V, Design notes, Singular first operating point of a mismatch sample), and in the
-planted op-amp fault. Source says what was simulated: "extracted" where the bench holds
-core and simulates its extracted layout (the other cells of that bench from their
+Every figure below comes from the whole `signoff run signoff/meissa.toml` in the
+clean-clone CI run of revision a086611 (SIGNOFF OPEN: only rows of signoff/pending fail),
+and core_pm, lu_b, wide_space and the area from `signoff run signoff/core.toml` in the
+same run (SIGNOFF PASS). Source says what was simulated: "extracted" where the bench
+holds core and simulates its extracted layout (the other cells of that bench from their
 schematics), "schematic" where the bench holds no core. The worst value is over the four
 corners (tt 1.20 V 25 C; ss 1.08 V 85 C; ss 1.08 V -20 C; ff 1.32 V -20 C) unless the row
 is held to the typical corner. Mismatch rows use fixed-seed samples at typical.
 
 | Row | Limit | Typical | Worst (corner) | Bench | Source |
 |---|---|---|---|---|---|
-| modulator_dc, density error, vin -0.24, 0.03, 0.24 V | ≤ 1 % | 0.04 to 0.16 % | 0.27 % (ss -20 C, 0.03 V) | dc | extracted |
-| modulator_dc_mismatch, 5 samples, vin 0.24 V | ≤ 1 % | | 4 of 5 samples ran; sample 1 was voided (see above) | dc | extracted |
-| ramp, worst decimated deviation | ≤ 1 % | 0.049 % | typical only | ramp | extracted |
+| modulator_dc, density error, vin -0.24, 0.03, 0.24 V | ≤ 1 % | 0.04 to 0.16 % | 0.16 % (tt, -0.24 V) | dc | extracted |
+| modulator_dc_mismatch, 5 samples, vin 0.24 V | ≤ 1 % | | 0.16 % | dc | extracted |
+| ramp, worst decimated deviation | ≤ 1 % | 0.006 % | typical only | ramp | extracted |
 | sine, -6 dBFS 250 Hz, worst decimated deviation | ≤ 1 % | 0.040 % | typical only | sine | extracted |
 | power | ≤ 120 uW | 29.3 to 29.8 uW | typical only | dc | extracted |
 | bias_startup | ≤ 50 us | 4.67 us | 5.78 us (ss -20 C) | startup | extracted |
@@ -84,11 +84,12 @@ is held to the typical corner. Mismatch rows use fixed-seed samples at typical.
 | ota2_headroom (own row) | ≥ 0 mV | 253 mV | 42.7 mV (ss -20 C) | ota2 | extracted |
 | ota2_ugf (own row) | ≥ 2 MHz | 3.32 MHz | 2.93 MHz (ss -20 C) | ota2 | extracted |
 | trim_cascode_margin (own row) | ≥ 0 mV | 36.6 mV | 24.8 mV (ff) | trim | extracted |
-| loop_x1_swing, x1's waveform (own row) | ≤ 0.30 V | 0.31 to 0.36 V | 0.356 V (tt, 0.24 V): misses, pending | dc | extracted |
-| loop_x2_swing (own row) | ≤ 0.30 V | 0.11 to 0.18 V | 0.185 V (ss -20 C, 0.24 V) | dc | extracted |
-| loop_x1_settled, ends of the phases (own row) | ≤ 0.30 V | 0.13 to 0.23 V | 0.230 V (tt, -0.24 V) | dc | extracted |
-| loop_x2_settled (own row) | ≤ 0.30 V | 0.05 to 0.16 V | 0.158 V (tt, 0.24 V) | dc | extracted |
-| loop_q_flips, loop_wrong_decisions (own rows) | 0 | 0 | 0 | dc | extracted |
+| loop_x1_swing, x1's waveform (own row) | ≤ 0.30 V | 0.30 to 0.32 V | 0.341 V (ss -20 C, 0.24 V): misses, pending | dc | extracted |
+| loop_x1_swing_mismatch, 5 samples (own row) | ≤ 0.30 V | | 0.340 V: misses, pending | dc | extracted |
+| loop_x2_swing (own row) | ≤ 0.30 V | 0.11 to 0.13 V | 0.171 V (ss -20 C, 0.24 V) | dc | extracted |
+| loop_x1_settled, ends of the phases (own row) | ≤ 0.30 V | 0.13 to 0.22 V | 0.238 V (ff, 0.24 V) | dc | extracted |
+| loop_x2_settled (own row) | ≤ 0.30 V | 0.05 to 0.11 V | 0.138 V (ss -20 C, 0.24 V) | dc | extracted |
+| loop_q_flips, loop_wrong_decisions, and their mismatch rows (own rows) | 0 | 0 | 0 | dc | extracted |
 | clock_gap, smallest (own row) | ≥ 3 ns | 9.07 ns | 6.88 ns (ff) | clkgen | schematic |
 | clock_gap_max (own row) | ≤ 30 ns | 9.33 ns | 13.9 ns (ss -20 C) | clkgen | schematic |
 | clock_lag, smallest (own row) | ≥ 2 ns | 4.37 ns | 3.37 ns (ff) | clkgen | schematic |
@@ -99,9 +100,7 @@ is held to the typical corner. Mismatch rows use fixed-seed samples at typical.
 | lu_b, wide_space, own rule counts on the drawn core (core configuration) | 0 | 0 | 0 | drc_rules | layout |
 
 core is 149.5 um by 178.0 um, 26,606 um² (`core.area_um2` of `signoff run
-signoff/core.toml`, which passes DRC in the kit's deck, LVS and core_pm). The mismatch
-samples of the loop rows were four of five in that run for the same reason as
-modulator_dc_mismatch. Not built yet, and listed in signoff/pending: the Python model
+signoff/core.toml`, which passes DRC in the kit's deck, LVS and core_pm). Not built yet, and listed in signoff/pending: the Python model
 (rows sndr, noise and model_agree), the control logic meissa_ctrl with its bench and flow
 (rows logic_bench, logic_reset, logic_route, logic_setup and logic_hold), the datasheet,
 and the planted model and logic faults. At the typical corner the first op-amp's
@@ -127,21 +126,21 @@ signoff/pending its verdict is SIGNOFF OPEN.
 ## Run times
 
 Measured on this machine (8 cores, AMD EPYC) in the clean-clone CI run of revision
-44bffc6 (`HOME` empty, `.ci/run`), where `make test` runs `signoff run -j 24`: three
+a086611 (`HOME` empty, `.ci/run`), where `make test` runs `signoff run -j 24`: three
 simulations a core, so that all seventeen dc runs, the ramp and the sine start at once,
 and the dc runs at a lower priority leave the cores to the sine first.
 
 | Run | Measured | Plan |
 |---|---|---|
-| dc, 64 + 512 cycles, one core | 28 CPU-minutes each in the CI run (77 min wall there, at low priority among 24); 25 to 29 min wall with seven runs sharing the cores in a `signoff run -j 7` of revision fc438d8 | 4 min |
-| ramp, 64 + 512 cycles, one core | under 31 min wall in the CI run | |
-| sine, 64 + 1024 cycles, one core | 52 to 61 min wall in the CI run | |
-| 64-cycle study run, tt, idle core | 143 s on the schematic, about 190 s on the extracted core | |
+| dc, 64 + 512 cycles, one core | about 28 CPU-minutes each in the CI run (70 min wall there, at low priority among 24); 25 to 29 min wall with seven runs sharing the cores in a `signoff run -j 7` of revision fc438d8 | 4 min |
+| ramp, 64 + 512 cycles, one core | under 31 min wall in the clean-clone CI run of 44bffc6 | |
+| sine, 64 + 1024 cycles, one core | 49 to 58 min wall in the CI run | |
+| 64-cycle study run, tt | 143 s on the schematic on an idle core; 192 s on the extracted core with four runs sharing the cores | |
 | `signoff run signoff/core.toml`, whole | 30 s wall, 1.6 CPU-minutes | |
-| `.ci/run` on a clean clone (installs, unit tests, layout, both configurations, faults) | 76 min wall, 591 CPU-minutes | 30 min |
+| `.ci/run` on a clean clone (installs, unit tests, layout, both configurations, faults) | 70 min wall, 543 CPU-minutes (76 min and 591 for 44bffc6) | 30 min |
 
-The whole CI needs about 590 CPU-minutes, so a machine with 2 cores would take about
-five hours, beyond CI's 120 minutes. The dc run and the whole of CI miss the plan's
+The whole CI needs about 540 CPU-minutes, so a machine with 2 cores would take about
+four and a half hours, beyond CI's 120 minutes. The dc run and the whole of CI miss the plan's
 budgets, which stays open in signoff/pending as run_time. The time is the evaluation of
 the PSP models over about 2,900 Newton iterations a clock cycle at reltol 1e-4, which
 the latch needs (Modulator transient settings).
