@@ -230,7 +230,7 @@ Edge kick of the first integrator
   path is held off by Rc (Rc Cc is about 20 ns), so the output follows the summing node
   through Ci1. The op-amp then settles within the phase: the integrator states at the ends
   of the phases stay within 0.21 V of VCM (x1) and 0.13 V (x2) at 0.8 of full scale on the
-  schematic, and within 0.23 V and 0.16 V in the dc runs on the extracted core, as the
+  schematic, and within 0.24 V and 0.16 V in the dc runs on the extracted core (clean-clone CI runs of 44bffc6 and a086611), as the
   plan's loop predicts, and the fitted per-cycle steps match the capacitor ratios to four
   digits. The dc bench prints both figures: x1_swing_v and x2_swing_v from the whole
   waveform, and x1_settled_v and x2_settled_v at the ends of the phases. The rows on the

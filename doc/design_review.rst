@@ -159,7 +159,7 @@ layout; the others name their run or are from the schematic.
        40 ns after each phi2d edge (tt, vin = 0.24 V: 0.356 V): the reference switch steps
        Cs1's bottom plate by up to 0.54 V, the summing node follows, and the output
        follows it through Ci1 before the op-amp can answer. The states at the ends of the
-       phases stay within 0.23 V.
+       phases stay within 0.24 V.
      - major
      - None yet. A slower reference edge or a stiffer output at the kick is still to be
        tried (Design notes, Edge kick of the first integrator).
