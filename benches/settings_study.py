@@ -41,7 +41,7 @@ CYCLES = 64
 FIRST = 16
 
 
-def one(corner, setting, vin, cycles):
+def one(corner, setting, vin, cycles, first=FIRST):
     options, tmax, switches = SETTINGS[UNMERGED.get(setting, setting)]
     name = f"study-{corner}-{setting}-{vin:+.2f}"
     vdd = float(spice.corners()[corner]["vdd"])
@@ -53,14 +53,14 @@ def one(corner, setting, vin, cycles):
     log = (spice.workdir(name) / f"{name}.log").read_text()
     iterations = int(re.search(r"Transient iterations\s*=\s*(\d+)", log).group(1))
     points = int(re.search(r"Transient timepoints\s*=\s*(\d+)", log).group(1))
-    count = cycles - FIRST - 2
+    count = cycles - first - 2
     row = {"corner": corner, "setting": setting, "vin": vin, "seconds": seconds,
            "iterations": iterations, "points": points}
-    row.update(measure.loop_health(data, vdd, FIRST, count))
-    row["density"] = float(modulator.bits(data, vdd, FIRST, count).mean())
-    strobes = modulator.decision_strobes(data, vdd, FIRST, count)
+    row.update(measure.loop_health(data, vdd, first, count))
+    row["density"] = float(modulator.bits(data, vdd, first, count).mean())
+    strobes = modulator.decision_strobes(data, vdd, first, count)
     row["power_uw"] = modulator.mean_power(data, vdd, strobes[0], strobes[-1]) * 1e6
-    row.update(measure.integrator_steps(data, vdd, FIRST, count - 1))
+    row.update(measure.integrator_steps(data, vdd, first, count - 1))
     return row
 
 
@@ -71,8 +71,9 @@ def main():
     parser.add_argument("--vin", default="0.03")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--parallel", type=int, default=3)
+    parser.add_argument("--first", type=int, default=FIRST, help="decisions left out at the start")
     args = parser.parse_args()
-    jobs = [(corner, setting, float(vin), args.cycles) for corner in args.corners.split(",")
+    jobs = [(corner, setting, float(vin), args.cycles, args.first) for corner in args.corners.split(",")
             for setting in args.settings.split(",") for vin in args.vin.split(",")]
 
     columns = ["corner", "setting", "vin", "seconds", "iterations", "points", "q_flips", "wrong_decisions",

@@ -235,8 +235,20 @@ Edge kick of the first integrator
   digits. The dc bench prints both figures: x1_swing_v and x2_swing_v from the whole
   waveform, and x1_settled_v and x2_settled_v at the ends of the phases. The rows on the
   settled states hold. The row on x1's waveform misses and stays open in signoff/pending,
-  with this cause, until a change (a slower reference edge, or a stiffer output at the
-  kick) has been tried.
+  with this cause.
+
+  Attempt 1, a slower reference edge, tried on a copy and not yet in the circuit: about
+  47 kOhm of rppd (w = 0.5 um, five 18 um segments) between the two DAC switches and Cs1's
+  bottom plate, so that the reference charge arrives with a time constant of about 100 ns,
+  slower than the op-amp's closed-loop response (about 70 ns), and still settles to
+  e^-19 within phi2. In 112-cycle runs of ``benches/settings_study.py --cycles 112 --first 48
+  --vin 0.24 --settings r4trapkr`` on the extracted core, with int1 changed in the copy,
+  judged over the 62 decisions from the 49th, x1's largest excursion
+  fell from 0.290 to 0.341 V (without) to 0.226 to 0.247 V (with) at the four corners,
+  and x2's from 0.12 to 0.17 V to 0.12 to 0.15 V, with the same density (0.9032), the
+  supply power within 0.1 %, the fitted x2 step of 0.249 x1, and no flip or wrong decision.
+  It still needs the whole dc set (every corner, input and mismatch sample), the resistor's
+  noise in the SNDR budget and its place in int1's layout before it goes into the circuit.
 
 Input capacitance missing from the op-amp's load
   The ota bench drives the op-amp's inverting gate through the injection source, so the
