@@ -205,17 +205,6 @@ def fingers(netlist, row):
     return found
 
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
-
-
-def spice_number(text):
-    """A SPICE value such as 2.5e-16, 3.1f or 0.2p, in base units."""
-    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumk]?)", text.lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
 def plain_capacitance(netlist, cell, net):
     """The sum of the plain C elements with one end on a net, in farads (an extraction's wiring)."""
     total = 0.0
@@ -224,7 +213,7 @@ def plain_capacitance(netlist, cell, net):
         if words[0][0].lower() == "c" and net.lower() in (word.lower() for word in words[1:3]):
             if len(words) < 4:
                 raise ValueError(f"capacitor without a value: {line}")
-            total += spice_number(words[3])
+            total += spice.spice_number(words[3])
     return total
 
 

@@ -189,14 +189,15 @@ def logical_lines(text):
     return lines
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+
+
 def spice_number(text):
-    """A SPICE number with its scale suffix (1.5u, 0.17p, 3meg) as a float."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?\w*", text.lower())
+    """A SPICE value such as 2.5e-16, 3.1f or 0.2p, in base units."""
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumk]?)", text.lower())
     if not match:
-        raise ValueError(f"not a number: {text}")
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-             "f": 1e-15, "a": 1e-18}
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def merged_fingers(text):

@@ -7,6 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ota  # noqa: E402
+from meissa import spice  # noqa: E402
 
 # a flat core as an extraction writes it: numbered devices, drain and source in either order
 EXTRACTED = """* core, extracted
@@ -81,13 +82,13 @@ def test_plain_capacitance_on_the_node():
 @pytest.mark.parametrize("text, value", [("2.5e-16", 2.5e-16), ("1.5f", 1.5e-15), ("0.2p", 2e-13),
                                          ("3meg", 3e6), (".5n", 5e-10)])
 def test_spice_number(text, value):
-    assert ota.spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert spice.spice_number(text) == pytest.approx(value, rel=1e-12)
 
 
 @pytest.mark.parametrize("text", ["", "f", "1.5x", "abc", "1e"])
 def test_garbled_number_fails(text):
     with pytest.raises(ValueError):
-        ota.spice_number(text)
+        spice.spice_number(text)
 
 
 def test_capacitor_without_value_fails():
