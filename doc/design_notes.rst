@@ -220,6 +220,14 @@ Singular first operating point of a mismatch sample
   with ``uic``; 64-cycle runs at every corner are compared in Modulator transient
   settings.
 
+Planted op-amp fault lost with the drawn core
+  The planted fault that types XM9's width a tenth of its value patched cells/ota.spice.
+  After XM9 was resized for the extracted load-pole node the patch no longer applied, and
+  with core drawn it would not have reached the benches anyway, because they simulate the
+  extracted layout. The fault is now the same slip in core's drawn size table (XM9's finger
+  width 0.4375 um for 4.375 um), built with ``make layout``; at tt and ff it leaves 5
+  degrees of phase margin, and the ota_pm row catches it.
+
 Edge kick of the first integrator
   With the loop working, the dc runs still show x1 leaving VCM +- 0.30 V for a few tens of
   nanoseconds at the start of phi2d: at tt with vin = 0.24 V, x1 falls from 0.01 V to
