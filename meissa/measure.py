@@ -345,6 +345,21 @@ def decision_delays(times, q, qb, edges, level, limit=1e-6):
     return np.array(delays)
 
 
+def _lat_rises(data, vdd, first, count, least, spare):
+    """Checked arguments, the time column and the comparator clock's rises of a modulator run.
+
+    At least first + count + spare rises must be there; count must be least or more.
+    """
+    vdd = positive(vdd, "vdd")
+    first = whole(first, "first", 1)
+    count = whole(count, "count", least)
+    times = column(data, "time")
+    edges = crossings(times, column(data, "lat"), vdd / 2, +1)
+    if edges.size < first + count + spare:
+        raise ValueError(f"{edges.size} comparator clocks, {first + count + spare} needed")
+    return vdd, first, count, times, edges
+
+
 def loop_health(data, vdd, first, count):
     """Figures that show whether a modulator run's loop works, over count decisions.
 
@@ -361,13 +376,7 @@ def loop_health(data, vdd, first, count):
     - wrong_decisions: decisions whose Q, 100 ns after LAT rises, differs from
       the sign of x2 - vcm 30 ns before, where that exceeds 20 mV.
     """
-    vdd = positive(vdd, "vdd")
-    first = whole(first, "first", 1)
-    count = whole(count, "count", 1)
-    times = column(data, "time")
-    edges = crossings(times, column(data, "lat"), vdd / 2, +1)
-    if edges.size < first + count + 1:
-        raise ValueError(f"{edges.size} comparator clocks, {first + count + 1} needed")
+    vdd, first, count, times, edges = _lat_rises(data, vdd, first, count, 1, 1)
     counted = edges[first:first + count]
     start, stop = counted[0], edges[first + count]
 
@@ -393,13 +402,7 @@ def integrator_steps(data, vdd, first, count, settle=50e-9):
     int2 samples it), by least squares.  Returns the coefficients in volts (d1
     as a ratio) and the rms residual of each fit.
     """
-    vdd = positive(vdd, "vdd")
-    first = whole(first, "first", 1)
-    count = whole(count, "count", 4)
-    times = column(data, "time")
-    edges = crossings(times, column(data, "lat"), vdd / 2, +1)
-    if edges.size < first + count + 2:
-        raise ValueError(f"{edges.size} comparator clocks, {first + count + 2} needed")
+    vdd, first, count, times, edges = _lat_rises(data, vdd, first, count, 4, 2)
     reads = edges[first:first + count + 2] - settle
     vcm = column(data, "vcm")
     x1 = sample_at(times, column(data, "x1") - vcm, reads)
