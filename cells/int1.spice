@@ -5,8 +5,13 @@
 
 * input and DAC switches on the signal side, opened late (phi1d, phi2d)
 XS1 VIN CSL P1D P1DB VDD VSS tgate
-XS2 VREFP CSL RP RPB VDD VSS tgate
-XS3 VREFN CSL RN RNB VDD VSS tgate
+XS2 VREFP DACN RP RPB VDD VSS tgate
+XS3 VREFN DACN RN RNB VDD VSS tgate
+* 47 kOhm (184 squares of rppd) slows the reference edge on Cs1 to tau = 94 ns, slower
+* than the op-amp's closed loop (about 70 ns), so the summing node no longer kicks x1 by
+* 0.3 V through Ci1 at each phi2d edge; e^-19 of the step is left at the end of phi2.
+* Its noise is Cs1's kT/C of phi2, which the budget already holds.
+XRD DACN CSL VSS rppd w=0.5u l=18u b=4
 
 * op-amp side switches, opened first (phi1, phi2)
 XS4 CSR VCM P1 P1B VDD VSS tgate
@@ -21,6 +26,7 @@ XCORE VDD VSS VCM SUM OUT TRIM3 TRIM2 TRIM1 TRIM0 IB2 ITEST core
 
 * bottom plates and wiring
 XW1 CSL VSS cparasitic c=40f
+XW5 DACN VSS cparasitic c=10f
 XW2 CSR VSS cparasitic c=10f
 XW3 SUM VSS cparasitic c=10f
 XW4 OUT VSS cparasitic c=20f

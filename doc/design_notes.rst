@@ -242,21 +242,37 @@ Edge kick of the first integrator
   plan's loop predicts, and the fitted per-cycle steps match the capacitor ratios to four
   digits. The dc bench prints both figures: x1_swing_v and x2_swing_v from the whole
   waveform, and x1_settled_v and x2_settled_v at the ends of the phases. The rows on the
-  settled states hold. The row on x1's waveform misses and stays open in signoff/pending,
-  with this cause.
+  settled states held. The row on x1's waveform missed.
 
-  Attempt 1, a slower reference edge, tried on a copy and not yet in the circuit: about
-  47 kOhm of rppd (w = 0.5 um, five 18 um segments) between the two DAC switches and Cs1's
-  bottom plate, so that the reference charge arrives with a time constant of about 100 ns,
-  slower than the op-amp's closed-loop response (about 70 ns), and still settles to
-  e^-19 within phi2. In 112-cycle runs of ``benches/settings_study.py --cycles 112 --first 48
-  --vin 0.24 --settings r4trapkr`` on the extracted core, with int1 changed in the copy,
-  judged over the 62 decisions from the 49th, x1's largest excursion
+  Attempt 1, a slower reference edge: about 47 kOhm of rppd (w = 0.5 um, five 18 um
+  segments) between the two DAC switches and Cs1's bottom plate, so that the reference
+  charge arrives with a time constant of about 94 ns, slower than the op-amp's closed-loop
+  response (about 70 ns), and still settles to e^-19 within phi2. In 112-cycle runs of
+  ``benches/settings_study.py --cycles 112 --first 48 --vin 0.24 --settings r4trapkr`` on
+  the extracted core, judged over the 62 decisions from the 49th, x1's largest excursion
   fell from 0.290 to 0.341 V (without) to 0.226 to 0.247 V (with) at the four corners,
-  and x2's from 0.12 to 0.17 V to 0.12 to 0.15 V, with the same density (0.9032), the
-  supply power within 0.1 %, the fitted x2 step of 0.249 x1, and no flip or wrong decision.
-  It still needs the whole dc set (every corner, input and mismatch sample), the resistor's
-  noise in the SNDR budget and its place in int1's layout before it goes into the circuit.
+  with the same density (0.9032), the supply power within 0.1 %, the fitted x2 step of
+  0.249 x1, and no flip or wrong decision.
+
+  A whole dc run at tt and vin = 0.24 V with that resistor (``benches/dc.py`` on the
+  extracted leaves, 512 counted cycles) still gave 0.307 V, with the states at the ends of
+  the phases up to 0.261 V. The largest excursion now came 50 ns after the phi1d edge,
+  where int2's Cs2 (0.5 pF, returned to VCM in phi2) is switched onto x1: its charge pulled
+  x1 0.08 V towards VCM within 10 ns, and the op-amp, driven hard, rang back 0.046 V
+  beyond x1's state before it settled about 150 ns later. The short runs had not reached
+  a state that large, so they had not shown it.
+
+  The fix takes the same step on int2's input: about 200 kOhm of rppd (w = 0.5 um, eight
+  48 um segments) between the sampling switch and Cs2, a tau of 99 ns, settled to e^-19
+  within phi1d. With both resistors the excursion of x1 beyond its states within a cycle
+  fell from 0.046 V to 0.010 V, and the whole dc runs at vin = 0.24 V gave x1 within 0.238
+  V at tt (states 0.229 V) and 0.215 V at ss, 1.08 V, -20 C (0.341 V in the CI run without
+  either resistor), x2 within 0.142 V, the density error 0.039 % and no flip or wrong
+  decision. Neither resistor adds noise to the budget. Each one sets the bandwidth of a
+  single sampling network, whose sampled noise is kT/C whatever its resistance, and the
+  plan's budget already counts Cs1's kT/C in both phases and Cs2's, which is shaped.
+  int1 and int2 are not drawn yet, so the resistors have no layout. They are 0.5 um by 92
+  and 389 um of rppd, which fold into about 5 by 20 um and 8 by 50 um.
 
 Input capacitance missing from the op-amp's load
   The ota bench drives the op-amp's inverting gate through the injection source, so the

@@ -161,11 +161,12 @@ layout; the others name their run or are from the schematic.
        follows it through Ci1 before the op-amp can answer. The states at the ends of the
        phases stay within 0.24 V.
      - major
-     - None in the circuit yet. Attempt 1, tried on a copy: about 47 kOhm of rppd between
-       the DAC switches and Cs1 slows the reference edge to about 100 ns and brings x1's
-       excursion to 0.226 to 0.247 V at the four corners in 112-cycle runs, with the
-       other figures unchanged (Design notes, Edge kick of the first integrator). It waits
-       for the whole dc set, its noise and its layout.
-     - Own rows loop_x1_swing and loop_x1_swing_mismatch, which miss and stand in
-       signoff/pending with the figures; loop_x1_settled and loop_x2_settled on the
-       states at the ends of the phases, which hold.
+     - About 47 kOhm of rppd between the DAC switches and Cs1 and about 200 kOhm between
+       int2's sampling switch and Cs2 slow both edges that load x1 to a tau of about
+       100 ns, which still settles within each phase. With the first alone, whole dc runs
+       showed the phi1d kick of Cs2 (0.307 V at tt, vin = 0.24 V); with both, 0.238 V at
+       tt and 0.215 V at ss, 1.08 V, -20 C (Design notes, Edge kick of the first
+       integrator).
+     - Own rows loop_x1_swing and loop_x1_swing_mismatch on the whole waveform, and
+       loop_x1_settled and loop_x2_settled on the states at the ends of the phases, in
+       every dc run.
