@@ -5,7 +5,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+import blocks  # noqa: E402
 from meissa import measure, modulator, spice  # noqa: E402
+from model import loop, parameters  # noqa: E402
 
 COUNTED = 512
 RAMP = 10e-6
@@ -19,6 +21,10 @@ def main():
     vin = float(os.environ.get("SIGNOFF_VIN", "0.03"))
     vdd = float(spice.corner_setting("vdd"))
     first = modulator.WARMUP
+
+    # the model first, so that a failing block simulation ends the run before the transient
+    model_density = loop.dc_density(parameters.load(blocks.simulate()), vin, first, COUNTED)
+
     data = modulator.simulate("dc", f"{{vcm+{vin}}}", first + COUNTED + 2, probes=("i(vsup)", "i(vtest)"))
 
     bits = modulator.bits(data, vdd, first, COUNTED)
@@ -37,6 +43,8 @@ def main():
     print(f"counted cycles: {COUNTED}, ones: {int(bits.sum())}")
     print(f"density = {density:.6f}")
     print(f"density_error_pct = {error:.4f}")
+    print(f"model_density = {model_density:.6f}")
+    print(f"model_delta_pct = {measure.density_difference_pct(model_density, density):.4f}")
     print(f"power_uw = {power * 1e6:.3f}")
     print(f"startup_us = {startup * 1e6:.2f}")
     modulator.print_health(data, vdd, first, COUNTED)

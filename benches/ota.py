@@ -87,7 +87,8 @@ DEVICES = ("stage", "resistor", "mirror", "diode", "copy", "pair", "sink")
 SWING = 0.26
 LEVELS = {"low": -SWING, "mid": 0.0, "high": SWING}
 
-DECK = """
+# the amplifier with its load and the sources; the feedback (VINJ) is left to the deck
+CIRCUIT = """
 .param vcm={vcm}
 .options method=gear
 VDD VDD 0 {vdd}
@@ -99,7 +100,9 @@ VTEST ITEST 0 0.3
 VLOAD OUT LOADOUT 0
 {load}
 RSUM SUM VCM 1T
+"""
 
+DECK = CIRCUIT + """
 * Unity feedback through a voltage injection into the inverting input's gate, which
 * draws no current, so -v(out)/v(inn) is the open-loop gain with the DC point held.
 * Its DC value moves the output away from VCM while the input pair stays at VCM.

@@ -84,6 +84,14 @@ def density_error_pct(density, vin, full_scale=FULL_SCALE):
     return abs(float(density) - float(ideal_density(vin, full_scale))) / SPAN * 100.0
 
 
+def density_difference_pct(first, second):
+    """|first - second| of two bitstream densities in % of the full-scale span."""
+    for value, what in ((first, "first"), (second, "second")):
+        if not (is_number(value) and 0.0 <= value <= 1.0):
+            raise ValueError(f"{what} density must lie in 0..1, got {value!r}")
+    return abs(float(first) - float(second)) / SPAN * 100.0
+
+
 # decimation
 
 def sinc3_kernel(ratio):

@@ -1,0 +1,1 @@
+"""Behavioural model of meissa's loop, with parameters from block simulations."""

@@ -1,0 +1,241 @@
+"""The modulator's loop, one clock at a time, with the errors and noise of its blocks."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+# normalised to the reference, +-0.3 V about VCM
+VREF = 0.3
+
+CS1 = 2e-12
+CI1 = 8e-12
+CS2 = 0.5e-12
+CD2 = 0.25e-12
+CI2 = 2e-12
+A1 = CS1 / CI1
+A2 = CS2 / CI2
+B2 = CD2 / CI2
+
+CLOCK = 256e3
+PERIOD = 1.0 / CLOCK
+PHASE = 1.9e-6
+
+# rppd edges ahead of the capacitors, nominal values of int1's XRD and int2's XRS
+DAC_TAU = 47e3 * CS1
+SAMPLE_TAU = 200e3 * CS2
+
+BOLTZMANN = 1.380649e-23
+SEED = 1
+
+
+class Settling:
+    """What an op-amp leaves of an output step at the end of a phase.
+
+    The step is linear through the closed loop (time constant tau) behind an input
+    edge (tau_in), unless its fastest linear rate exceeds the slew rate. Then the
+    output slews until the rate that is left fits, and settles exponentially after
+    that (tau and tau_in taken together).
+    """
+
+    def __init__(self, tau, rise, fall, time=PHASE, tau_in=0.0):
+        self.rise, self.fall, self.time = rise, fall, time
+        self.tau = tau + tau_in
+        if tau <= 0.0:
+            self.share, self.peak = 0.0, 0.0
+        elif tau_in <= 0.0:
+            self.share, self.peak = math.exp(-time / tau), 1.0 / tau
+        elif abs(tau_in - tau) < 1e-3 * tau:
+            self.share, self.peak = (1.0 + time / tau) * math.exp(-time / tau), 1.0 / (math.e * tau)
+        else:
+            slow, fast = max(tau, tau_in), min(tau, tau_in)
+            self.share = (slow * math.exp(-time / slow) - fast * math.exp(-time / fast)) / (slow - fast)
+            top = slow * fast * math.log(slow / fast) / (slow - fast)
+            self.peak = (math.exp(-top / slow) - math.exp(-top / fast)) / (slow - fast)
+
+    def error(self, step):
+        if self.peak == 0.0 or step == 0.0:
+            return 0.0
+        rate = self.rise if step > 0.0 else self.fall
+        size = abs(step)
+        if size * self.peak <= rate:
+            return step * self.share
+        sign = 1.0 if step > 0.0 else -1.0
+        slewing = size / rate - self.tau
+        if slewing >= self.time:
+            return step - sign * rate * self.time
+        return sign * rate * self.tau * math.exp(-(self.time - slewing) / self.tau)
+
+
+@dataclass
+class Integrator:
+    """Charge transfer of one integrator with a finite op-amp gain.
+
+    With the summing node at offset - x / A, charge conservation gives
+    x' = (hold x + charge) / gain, where hold = 1 + (1 / beta - c) / A, gain = 1 + 1 / (beta A),
+    and c is the sampling capacitors' share of 1 / beta (Cs / Ci and Cd / Ci).
+    """
+    hold: float = 1.0
+    gain: float = 1.0
+    offset: float = 0.0
+    settling: Settling = None
+
+    @classmethod
+    def from_amplifier(cls, amplifier, sampled, tau_in=0.0):
+        inverse = 1.0 / amplifier.gain
+        rest = 1.0 / amplifier.beta - sampled
+        if rest < 1.0 - 1e-9:
+            raise ValueError(f"feedback factor {amplifier.beta:.4f} is above Ci over Ci + the sampling capacitors")
+        tau = 1.0 / (2 * math.pi * amplifier.loop_ugf_hz)
+        settling = Settling(tau, amplifier.slew_rise_v_per_s / VREF, amplifier.slew_fall_v_per_s / VREF,
+                            tau_in=tau_in)
+        return cls(hold=1.0 + rest * inverse, gain=1.0 + inverse / amplifier.beta,
+                   offset=amplifier.offset_v / VREF, settling=settling)
+
+
+def kt_over_c(capacitance, temperature_c):
+    """Normalised rms kT/C noise of one sample on a capacitor."""
+    return math.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance) / VREF
+
+
+def coloured(frequency, density, output, count, bandwidth_scale, generator, rate=CLOCK):
+    """Seeded samples, one a clock, of the first op-amp's noise as its integrator samples it.
+
+    density is the follower's input-referred noise and output the noise at its output, both
+    in V/rtHz, one-sided. Below rate / 2 the samples follow density, interpolated in log-log
+    terms. The output noise above rate / 2, which the follower's own closed loop limits,
+    folds down as a flat floor, scaled by bandwidth_scale for the integrator's narrower loop.
+    This is an estimate: ngspice's .noise knows no sampling, and the summing node's noise
+    at the end of phi2 is taken as the follower's output noise.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    grid = np.fft.rfftfreq(count, 1.0 / rate)
+    psd = np.zeros(grid.size)
+    psd[1:] = np.exp(np.interp(np.log(grid[1:]), np.log(frequency), np.log(power)))
+    above = frequency > rate / 2
+    if np.count_nonzero(above) > 1:
+        wideband = np.trapezoid(np.asarray(output, dtype=float)[above] ** 2, frequency[above])
+        psd[1:] += bandwidth_scale * wideband / (rate / 2)
+    white = generator.standard_normal(count)
+    return np.fft.irfft(np.fft.rfft(white) * np.sqrt(psd * rate / 2), n=count)
+
+
+@dataclass
+class Noise:
+    """Per-clock noise, normalised: each capacitor's kT/C in both phases, and the first op-amp's."""
+    cs1: np.ndarray
+    cs2: np.ndarray
+    cd2: np.ndarray
+    amplifier: np.ndarray
+
+    @classmethod
+    def silent(cls, count):
+        zero = np.zeros((2, count))
+        return cls(zero, zero, zero, zero[0])
+
+    @classmethod
+    def drawn(cls, parameters, count, seed):
+        generator = np.random.default_rng(seed)
+        temperature = parameters.temperature_c
+        draws = {name: generator.standard_normal((2, count)) * kt_over_c(capacitance, temperature)
+                 for name, capacitance in (("cs1", CS1), ("cs2", CS2), ("cd2", CD2))}
+        ota = parameters.ota
+        amplifier = coloured(parameters.noise_hz, parameters.noise_v_per_rthz, parameters.output_noise_v_per_rthz,
+                             count, ota.loop_ugf_hz / ota.gbw_hz, generator) / VREF
+        return cls(amplifier=amplifier, **draws)
+
+
+@dataclass
+class Loop:
+    first: Integrator
+    second: Integrator
+    sample: Settling
+    threshold: float = 0.0
+    hysteresis: float = 0.0
+
+    @classmethod
+    def ideal(cls):
+        return cls(Integrator(settling=Settling(0.0, 1.0, 1.0)), Integrator(settling=Settling(0.0, 1.0, 1.0)),
+                   Settling(0.0, 1.0, 1.0))
+
+    @classmethod
+    def from_parameters(cls, parameters):
+        ota = parameters.ota
+        first = Integrator.from_amplifier(ota, A1, tau_in=DAC_TAU)
+        second = Integrator.from_amplifier(parameters.ota2, A2 + B2)
+
+        # int1 holds during phi1, with Ci1 alone in its feedback
+        held = 1.0 / (1.0 / ota.beta - A1)
+        sample = Settling(1.0 / (2 * math.pi * ota.gbw_hz * held), ota.slew_rise_v_per_s / VREF,
+                          ota.slew_fall_v_per_s / VREF, tau_in=SAMPLE_TAU)
+        return cls(first, second, sample, parameters.comparator_offset_v / VREF,
+                   parameters.comparator_hysteresis_v / VREF)
+
+
+def phi1(loop, x1, x2, last, u, noise_cs1, noise_cs2, noise_cd2):
+    """Sampling phase: the comparator decides on x2, Cs1 takes the input, Cs2 takes x1 and Cd2 VCM.
+
+    Returns the decision and the charges that phi2 will move, in units of Ci times VREF.
+    """
+    threshold = loop.threshold - 0.5 * loop.hysteresis * last
+    v = 1.0 if x2 > threshold else -1.0
+    first = A1 * (u + noise_cs1)
+    second = A2 * (x1 - loop.sample.error(x1) + noise_cs2) + B2 * noise_cd2
+    return v, first, second
+
+
+def phi2(loop, x1, x2, v, first, second, noise_cs1, noise_cs2, noise_cd2, noise_amplifier):
+    """Integrating phase: both integrators take their charges and the reference that v picks."""
+    integrator = loop.first
+    charge = first + A1 * (integrator.offset + noise_amplifier - v + noise_cs1)
+    target = (integrator.hold * x1 + charge) / integrator.gain
+    x1_next = target - integrator.settling.error(target - x1)
+
+    integrator = loop.second
+    charge = second + (A2 + B2) * integrator.offset - B2 * v + A2 * noise_cs2 + B2 * noise_cd2
+    target = (integrator.hold * x2 + charge) / integrator.gain
+    x2_next = target - integrator.settling.error(target - x2)
+    return x1_next, x2_next
+
+
+@dataclass
+class Result:
+    bits: np.ndarray
+    x1_peak_v: float
+    x2_peak_v: float
+
+
+def run(u, parameters=None, seed=SEED, noise=True):
+    """The loop over an input sequence (volts about VCM, one a clock), from x1 = x2 = 0.
+
+    parameters None gives the ideal loop; noise False leaves a parameterised loop silent.
+    Returns the decisions as 0/1 and the states' largest excursions in volts.
+    """
+    u = np.asarray(u, dtype=float) / VREF
+    count = u.size
+    if parameters is None:
+        loop, sources = Loop.ideal(), Noise.silent(count)
+    else:
+        loop = Loop.from_parameters(parameters)
+        sources = Noise.drawn(parameters, count, seed) if noise else Noise.silent(count)
+
+    bits = np.empty(count, dtype=np.int8)
+    x1 = x2 = 0.0
+    v = -1.0
+    x1_peak = x2_peak = 0.0
+    cs1, cs2, cd2 = (part.tolist() for part in (sources.cs1, sources.cs2, sources.cd2))
+    amplifier, inputs = sources.amplifier.tolist(), u.tolist()
+    for k in range(count):
+        v, first, second = phi1(loop, x1, x2, v, inputs[k], cs1[0][k], cs2[0][k], cd2[0][k])
+        x1, x2 = phi2(loop, x1, x2, v, first, second, cs1[1][k], cs2[1][k], cd2[1][k], amplifier[k])
+        bits[k] = v > 0
+        x1_peak = max(x1_peak, abs(x1))
+        x2_peak = max(x2_peak, abs(x2))
+    return Result(bits, x1_peak * VREF, x2_peak * VREF)
+
+
+def dc_density(parameters, vin, warmup=64, counted=512, seed=SEED):
+    """Share of ones over counted decisions after warmup, for a DC input vin (volts about VCM)."""
+    result = run(np.full(warmup + counted, float(vin)), parameters, seed)
+    return float(np.mean(result.bits[warmup:]))
