@@ -262,17 +262,41 @@ Edge kick of the first integrator
   beyond x1's state before it settled about 150 ns later. The short runs had not reached
   a state that large, so they had not shown it.
 
-  The fix takes the same step on int2's input: about 200 kOhm of rppd (w = 0.5 um, eight
+  Attempt 2 took the same step on int2's input: about 200 kOhm of rppd (w = 0.5 um, eight
   48 um segments) between the sampling switch and Cs2, a tau of 99 ns, settled to e^-19
   within phi1d. With both resistors the excursion of x1 beyond its states within a cycle
-  fell from 0.046 V to 0.010 V, and the whole dc runs at vin = 0.24 V gave x1 within 0.238
-  V at tt (states 0.229 V) and 0.215 V at ss, 1.08 V, -20 C (0.341 V in the CI run without
-  either resistor), x2 within 0.142 V, the density error 0.039 % and no flip or wrong
-  decision. Neither resistor adds noise to the budget. Each one sets the bandwidth of a
-  single sampling network, whose sampled noise is kT/C whatever its resistance, and the
-  plan's budget already counts Cs1's kT/C in both phases and Cs2's, which is shaped.
-  int1 and int2 are not drawn yet, so the resistors have no layout. They are 0.5 um by 92
-  and 389 um of rppd, which fold into about 5 by 20 um and 8 by 50 um.
+  fell from 0.046 V to 0.010 V, and whole dc runs at vin = 0.24 V gave x1 within 0.238 V
+  at tt and 0.215 V at ss, 1.08 V, -20 C, with no flip or wrong decision. But the ota
+  bench, given int1's new phi2 load, showed what the resistor in Cs1's path costs: at the
+  load pole (about 5.6 MHz) 47 kOhm is three times Cs1's reactance, so Cs1 drops out of
+  the load, the op-amp sees about 0.9 pF rather than 2.14 pF, and the zero that M9 sets
+  for the planned load falls to about half the load pole. The phase margin rose (72.7
+  degrees at ff against 61.7), but that is lead compensation, the failing case of R12, not
+  the cancellation the design is built on, and the pole-zero rows computed for the
+  planned load would no longer describe the circuit.
+
+  Attempt 3, the fix: a soft start of int1's DAC. The 47 kOhm stays between the reference
+  switches and Cs1, and two transmission gates (XB1, XB2) bypass it once the first
+  0.29 us of phi2d have passed, so the op-amp sees its planned phi2 load, switch
+  resistance included, for the rest of the phase. The bypass enable is a NOR of phi2d's
+  absence, taken from the two reference enables, and of a copy of it delayed by 390 kOhm
+  of rppd and 1 pF of MIM into a long-channel inverter. It closes 291 ns after phi2 rises
+  and opens 6.4 ns after phi2 falls, with the reference switch (24-cycle run at ss, 1.08
+  V, 85 C), and the review of the change found 180 ns at ff and 229 ns at tt. By then the
+  reference step is down to 8 or 9 %, under 51 mV, which kicks x1 by about 34 mV towards
+  its previous state. The ota bench now gives int1's load as the circuit has it in
+  phi2 (reference switch, 47 kOhm and both bypass gates), and its figures are back to
+  those of the planned load: 61.7 degrees at ff, 64.8 at tt and a pole-zero ratio of
+  0.74 to 1.35. int2's resistor stays permanent. It changes only the load of the first
+  op-amp in phi1, when int1 holds, which no row judges and which the dc runs show settling
+  with 10 mV of overshoot.
+
+  Neither resistor adds noise to the budget. Each one sets the bandwidth of a single
+  sampling network, whose sampled noise is kT/C whatever its resistance, and the plan's
+  budget already counts Cs1's kT/C in both phases and Cs2's, which is shaped. int1 and int2
+  are not drawn yet, so the resistors and the bypass logic have no layout. The soft start
+  adds 1 pF charged once a cycle and two slow edges into a long-channel inverter, well
+  under a microwatt.
 
 Input capacitance missing from the op-amp's load
   The ota bench drives the op-amp's inverting gate through the injection source, so the

@@ -161,12 +161,71 @@ layout; the others name their run or are from the schematic.
        follows it through Ci1 before the op-amp can answer. The states at the ends of the
        phases stay within 0.24 V.
      - major
-     - About 47 kOhm of rppd between the DAC switches and Cs1 and about 200 kOhm between
-       int2's sampling switch and Cs2 slow both edges that load x1 to a tau of about
-       100 ns, which still settles within each phase. With the first alone, whole dc runs
-       showed the phi1d kick of Cs2 (0.307 V at tt, vin = 0.24 V); with both, 0.238 V at
-       tt and 0.215 V at ss, 1.08 V, -20 C (Design notes, Edge kick of the first
-       integrator).
+     - A soft start of int1's DAC: the reference reaches Cs1 through 47 kOhm of rppd for
+       the first 0.29 us of phi2d, then two transmission gates bypass it, so the op-amp
+       keeps its planned phi2 load and its pole-zero placement. About 200 kOhm between
+       int2's sampling switch and Cs2 slows the phi1d edge that loads x1. A permanent
+       resistor in Cs1's path, tried first, moved the load pole to twice the zero (Design
+       notes, Edge kick of the first integrator).
      - Own rows loop_x1_swing and loop_x1_swing_mismatch on the whole waveform, and
        loop_x1_settled and loop_x2_settled on the states at the ends of the phases, in
        every dc run.
+
+Review of the DAC soft start
+----------------------------
+
+The soft start of int1's DAC and the resistor on int2's input (R16) change the
+integrators, so they were reviewed in the same way before they went into the circuit: by
+a reviewer who saw only the specification and the changed plan, with small ngspice runs
+of a replica of the delay chain and the transmission gate, and a small-signal model of
+the op-amp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At vin = -0.24 V with the bit that selects VREFP, about 0.54 V / 52 kOhm = 10.4 uA
+       flows through Ci1 at the start of phi2d, which the op-amp's output must sink
+       through its fixed NMOS current (12 to 13 uA at most, less before trim). M6 would
+       then nearly cut off and the zero would no longer track. The first whole run, at
+       vin = +0.24 V, puts its large steps on the sourcing side and could not show it.
+     - major
+     - None needed, if the dc runs at vin = -0.24 V hold. They are the check.
+     - The dc runs at vin = -0.24 V at every corner (rows loop_x1_swing, loop_x1_settled,
+       modulator_dc): DC_C1_RESULT
+   * - C2
+     - The bypass closes 180 to 290 ns after phi2 rises over the corners, 2.4 to 2.5 tau of
+       the 47 kOhm and Cs1, not 3 tau, so 8 to 9 % of the reference step (about 46 to
+       51 mV) is left for the bypass to pass at once, a second kick of x1 of about 34 mV,
+       towards x1's previous state.
+     - minor
+     - Not taken. The second kick points back towards the state and stays inside the
+       0.30 V row. A squaring inverter with a PMOS three times the NMOS, which closes the
+       bypass later, made ngspice stop with "timestep too small" at the phi1d edge of
+       cycle 21 in a 24-cycle run at ss, 1.08 V, -20 C (the same run with the inverter
+       as drawn completes), and was not pursued.
+     - Rows loop_x1_swing and loop_x1_swing_mismatch on the whole waveform.
+   * - C3
+     - The phi2 load depends on the bit. A 2/0.4 um transmission gate has 0.6 to 1.6
+       kOhm at VREFN and 2.6 to 6.3 kOhm at VREFP, against Cs1's 14 kOhm reactance at
+       the 5.6 MHz load pole. The ota bench uses the VREFP switch with the bypass closed,
+       so neither the VREFN bit nor the first 0.2 to 0.3 us with the bypass open is
+       judged. core_pm's lumped capacitor has neither.
+     - minor
+     - Open. With the bypass open the load is lighter and the margin rises (the 47 kOhm
+       alone gave 72.7 degrees at ff against 61.7). The VREFN bit is not yet run.
+     - signoff/pending (ota_load_bits).
+
+Checked and found sound by the reviewer: the order of the edges (the bypass opens after
+the top-plate switch, with no glitch on BYP), start-up (the delay capacitor starts
+discharged, so the bypass starts open), charge injection (each bit's packet is constant,
+so the single-bit DAC stays two-level), settling (at least 1.6 us left after the bypass
+closes), noise (neither resistor carries DC, and each adds only its capacitor's kT/C),
+power (1.0 to 1.4 uW at tt, at most 3.4 uW at ff, -20 C), and the stability of the lighter
+loads.

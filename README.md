@@ -12,8 +12,10 @@ decision, and a non-overlapping clock generator drives the transmission-gate swi
 Every block is hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and rppd devices,
 simulated as a whole in ngspice. core (the bias block and the first op-amp) is drawn in
 Magic from the kit's device generators, and every bench that holds core simulates its
-extracted netlist. The Python model, the control logic meissa_ctrl and the datasheet are
-not built yet (signoff/pending).
+extracted netlist. The control logic meissa_ctrl (reset synchroniser, trim register,
+bitstream retiming) is SystemVerilog and goes through the kit's stock OpenROAD flow. A
+Python model of the loop, with its parameters from block simulations at each corner,
+gives the SNDR and noise rows. The datasheet is not written yet (signoff/pending).
 
 ## Block diagram
 
@@ -37,6 +39,8 @@ not built yet (signoff/pending).
 | dacsel | cells/dacsel.spice | reference-switch enables from Q during φ2d |
 | int1, int2, meissa_analog | cells/ | composites: the two integrators and the modulator |
 | core, drawn | layout/core.tcl | Magic script that draws core from the kit's device generators (make layout) |
+| meissa_ctrl | rtl/meissa_ctrl.sv | reset synchroniser, trim register (code 8 at reset), retiming of Q into dout |
+| model | model/ | the loop's difference equations with the blocks' errors and noise |
 
 | Document | File | Contents |
 |---|---|---|
@@ -46,6 +50,7 @@ not built yet (signoff/pending).
 | Crossing corners | doc/crossings.rst | the short benches at the six crossings of the corner ranges |
 | Modulator transient settings | doc/transient_settings.rst | the simulator settings of the modulator benches and the comparison that chose them |
 | Drawn core | doc/layout.rst | core's floorplan, matching, checks and its figures on the extracted netlist |
+| Modulator model | doc/model.rst | the loop model, where its parameters come from, and the sndr bench |
 
 ## Results
 
@@ -118,6 +123,13 @@ Outside CI, `python3 benches/crossings.py --leaves FILE` runs the short benches 
 crossing corners on the leaf cells as a signoff run handed them (FILE is any bench's
 cells.spice under build/signoff/meissa/spec, with core extracted), and
 `python3 benches/settings_study.py` compares simulator settings on short modulator runs.
+
+`python3 benches/sndr.py` runs the block simulations and the model at the typical corner
+on the schematics. `python3 benches/logic.py` runs meissa_ctrl's self-checking testbench
+and its reset test in Icarus. `flow/run.sh` takes meissa_ctrl through the kit's stock
+OpenROAD flow for ihp-sg13g2 in build/flow (never committed), and `python3
+benches/flow.py` runs it and prints the routing, antenna and KLayout DRC violations and
+the worst setup and hold slack over the slow and fast libraries with a 5 % derate.
 
 The project needs the `signoff` command, which is installed on the machine and is the
 project's sign-off. Only a last line of SIGNOFF PASS is signed off. While rows stand in
