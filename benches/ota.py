@@ -24,12 +24,8 @@ XCI SUM LOADOUT cap_cmim w=73u l=73u
 XCIN SUM 0 cap_cmim w=22.8u l=22.8u
 XS5 CSR SUM VDD 0 VDD 0 tgate
 XCS CSR CSL cap_cmim w=36.5u l=36.5u
-XS2 VREFP DACN VDD 0 VDD 0 tgate
-XRD DACN CSL 0 rppd w=0.5u l=18u b=4
-XB1 DACN CSL VDD 0 VDD 0 tgate
-XB2 DACN CSL VDD 0 VDD 0 tgate
+XS2 VREFP CSL VDD 0 VDD 0 tgate
 XW1 CSL 0 cparasitic c=40f
-XW5 DACN 0 cparasitic c=10f
 XW2 CSR 0 cparasitic c=10f
 XW3 SUM 0 cparasitic c=10f
 XW4 LOADOUT 0 cparasitic c=50f

@@ -4,12 +4,7 @@
 + RP RPB RN RNB IB
 
 * Cs2 samples x1 on phi1d and returns to VCM on phi2d
-XS6 X1 C2S P1D P1DB VDD VSS tgate
-* 200 kOhm (778 squares of rppd) gives Cs2's sampling a tau of 100 ns, so the first
-* op-amp supplies Cs2's charge slowly rather than within a few ns; a fast edge pulled x1
-* 0.08 V towards VCM and it rang back 0.05 V beyond its state. e^-19 of the step is left at
-* the end of phi1d. Its noise is Cs2's kT/C, which the budget already holds.
-XRS C2S C2L VSS rppd w=0.5u l=48u b=7
+XS6 X1 C2L P1D P1DB VDD VSS tgate
 XS7 VCM C2L P2D P2DB VDD VSS tgate
 
 * Cd2 sits at VCM on phi1d and takes a reference on phi2d
@@ -30,7 +25,6 @@ XOTA VDD VSS VCM SUM OUT IB ota2
 
 * bottom plates and wiring
 XW1 C2L VSS cparasitic c=10f
-XW6 C2S VSS cparasitic c=5f
 XW2 CDL VSS cparasitic c=5f
 XW3 C2R VSS cparasitic c=8f
 XW4 SUM VSS cparasitic c=8f

@@ -242,7 +242,7 @@ Edge kick of the first integrator
   plan's loop predicts, and the fitted per-cycle steps match the capacitor ratios to four
   digits. The dc bench prints both figures: x1_swing_v and x2_swing_v from the whole
   waveform, and x1_settled_v and x2_settled_v at the ends of the phases. The rows on the
-  settled states held. The row on x1's waveform missed.
+  settled states hold. The row on x1's waveform misses.
 
   Attempt 1, a slower reference edge: about 47 kOhm of rppd (w = 0.5 um, five 18 um
   segments) between the two DAC switches and Cs1's bottom plate, so that the reference
@@ -275,28 +275,26 @@ Edge kick of the first integrator
   the cancellation the design is built on, and the pole-zero rows computed for the
   planned load would no longer describe the circuit.
 
-  Attempt 3, the fix: a soft start of int1's DAC. The 47 kOhm stays between the reference
-  switches and Cs1, and two transmission gates (XB1, XB2) bypass it once the first
-  0.29 us of phi2d have passed, so the op-amp sees its planned phi2 load, switch
-  resistance included, for the rest of the phase. The bypass enable is a NOR of phi2d's
-  absence, taken from the two reference enables, and of a copy of it delayed by 390 kOhm
-  of rppd and 1 pF of MIM into a long-channel inverter. It closes 291 ns after phi2 rises
-  and opens 6.4 ns after phi2 falls, with the reference switch (24-cycle run at ss, 1.08
-  V, 85 C), and the review of the change found 180 ns at ff and 229 ns at tt. By then the
-  reference step is down to 8 or 9 %, under 51 mV, which kicks x1 by about 34 mV towards
-  its previous state. The ota bench now gives int1's load as the circuit has it in
-  phi2 (reference switch, 47 kOhm and both bypass gates), and its figures are back to
-  those of the planned load: 61.7 degrees at ff, 64.8 at tt and a pole-zero ratio of
-  0.74 to 1.35. int2's resistor stays permanent. It changes only the load of the first
-  op-amp in phi1, when int1 holds, which no row judges and which the dc runs show settling
-  with 10 mV of overshoot.
+  Attempt 3, a soft start of int1's DAC. The 47 kOhm stayed between the reference
+  switches and Cs1, and two transmission gates bypassed it once the first 0.2 to 0.3 us
+  of phi2d had passed, so that the op-amp would see its planned phi2 load for the rest of
+  the phase. The bypass enable was a NOR of phi2d's absence, taken from the two reference
+  enables, and of a copy of it delayed by 390 kOhm of rppd and 1 pF of MIM into a
+  long-channel inverter. It closed 291 ns after phi2 rose and opened 6.4 ns after phi2
+  fell, with the reference switch (24-cycle run at ss, 1.08 V, 85 C), and the ota bench
+  with that load gave its old figures back (61.7 degrees at ff, pole-zero ratio 0.74 to
+  1.35). But ngspice stopped with "timestep too small" at the end of phi2 in two of the
+  seven modulator runs made with it: a whole dc run at tt, vin = 0.24 V, 1.30 ms into the run,
+  and a 24-cycle run at ss, 1.08 V, -20 C with the delay chain's squaring inverter made
+  three times wider in its PMOS. The runs without the bypass had never stopped so. A
+  row that a bench can lose to the solver cannot be signed off, and the cause was not
+  found in the time at hand, so the soft start and the resistors are not in the circuit.
+  int1 and int2 are as before, and the row on x1's waveform stays open in signoff/pending
+  with these three attempts.
 
-  Neither resistor adds noise to the budget. Each one sets the bandwidth of a single
+  Neither resistor would add noise to the budget. Each one sets the bandwidth of a single
   sampling network, whose sampled noise is kT/C whatever its resistance, and the plan's
-  budget already counts Cs1's kT/C in both phases and Cs2's, which is shaped. int1 and int2
-  are not drawn yet, so the resistors and the bypass logic have no layout. The soft start
-  adds 1 pF charged once a cycle and two slow edges into a long-channel inverter, well
-  under a microwatt.
+  budget already counts Cs1's kT/C in both phases and Cs2's, which is shaped.
 
 Input capacitance missing from the op-amp's load
   The ota bench drives the op-amp's inverting gate through the injection source, so the

@@ -161,24 +161,25 @@ layout; the others name their run or are from the schematic.
        follows it through Ci1 before the op-amp can answer. The states at the ends of the
        phases stay within 0.24 V.
      - major
-     - A soft start of int1's DAC: the reference reaches Cs1 through 47 kOhm of rppd for
-       the first 0.29 us of phi2d, then two transmission gates bypass it, so the op-amp
-       keeps its planned phi2 load and its pole-zero placement. About 200 kOhm between
-       int2's sampling switch and Cs2 slows the phi1d edge that loads x1. A permanent
-       resistor in Cs1's path, tried first, moved the load pole to twice the zero (Design
-       notes, Edge kick of the first integrator).
-     - Own rows loop_x1_swing and loop_x1_swing_mismatch on the whole waveform, and
-       loop_x1_settled and loop_x2_settled on the states at the ends of the phases, in
-       every dc run.
+     - None in the circuit. Three attempts are recorded in Design notes, Edge kick of the
+       first integrator: 47 kOhm of rppd in Cs1's DAC path (0.307 V, now set by the phi1d
+       edge of int2's Cs2), that and 200 kOhm ahead of Cs2 (0.215 to 0.238 V, but Cs1 drops
+       out of the op-amp's load at the load pole, so the zero no longer cancels it), and a
+       soft start that bypasses the 47 kOhm after 0.2 to 0.3 us, which ngspice stopped
+       with "timestep too small" in two of seven runs.
+     - Own rows loop_x1_swing and loop_x1_swing_mismatch, which miss and stand in
+       signoff/pending with the figures and the attempts; loop_x1_settled and
+       loop_x2_settled on the states at the ends of the phases, which hold.
 
 Review of the DAC soft start
 ----------------------------
 
-The soft start of int1's DAC and the resistor on int2's input (R16) change the
-integrators, so they were reviewed in the same way before they went into the circuit: by
-a reviewer who saw only the specification and the changed plan, with small ngspice runs
-of a replica of the delay chain and the transmission gate, and a small-signal model of
-the op-amp.
+The soft start of int1's DAC and the resistor on int2's input (R16, third attempt) would
+have changed the integrators, so they were reviewed in the same way: by a reviewer who saw
+only the specification and the changed plan, with small ngspice runs of a replica of the
+delay chain and the transmission gate, and a small-signal model of the op-amp. The change
+was then dropped for the solver stops recorded in Design notes, Edge kick of the first
+integrator, so the findings stand as a record for a later attempt.
 
 .. list-table::
    :header-rows: 1
@@ -197,20 +198,19 @@ the op-amp.
        vin = +0.24 V, puts its large steps on the sourcing side and could not show it.
      - major
      - None needed, if the dc runs at vin = -0.24 V hold. They are the check.
-     - The dc runs at vin = -0.24 V at every corner (rows loop_x1_swing, loop_x1_settled,
-       modulator_dc): DC_C1_RESULT
+     - Not run to the end: the dc runs at vin = -0.24 V with the soft start were stopped
+       when the change was dropped.
    * - C2
      - The bypass closes 180 to 290 ns after phi2 rises over the corners, 2.4 to 2.5 tau of
        the 47 kOhm and Cs1, not 3 tau, so 8 to 9 % of the reference step (about 46 to
        51 mV) is left for the bypass to pass at once, a second kick of x1 of about 34 mV,
        towards x1's previous state.
      - minor
-     - Not taken. The second kick points back towards the state and stays inside the
-       0.30 V row. A squaring inverter with a PMOS three times the NMOS, which closes the
-       bypass later, made ngspice stop with "timestep too small" at the phi1d edge of
-       cycle 21 in a 24-cycle run at ss, 1.08 V, -20 C (the same run with the inverter
-       as drawn completes), and was not pursued.
-     - Rows loop_x1_swing and loop_x1_swing_mismatch on the whole waveform.
+     - Tried: a squaring inverter with a PMOS three times the NMOS closes the bypass
+       later, but made ngspice stop with "timestep too small" near the end of phi2 in
+       cycle 21 of a 24-cycle run at ss, 1.08 V, -20 C (the same run with the narrower
+       PMOS completes).
+     - Not covered, the change was dropped.
    * - C3
      - The phi2 load depends on the bit. A 2/0.4 um transmission gate has 0.6 to 1.6
        kOhm at VREFN and 2.6 to 6.3 kOhm at VREFP, against Cs1's 14 kOhm reactance at
@@ -219,8 +219,9 @@ the op-amp.
        judged. core_pm's lumped capacitor has neither.
      - minor
      - Open. With the bypass open the load is lighter and the margin rises (the 47 kOhm
-       alone gave 72.7 degrees at ff against 61.7). The VREFN bit is not yet run.
-     - signoff/pending (ota_load_bits).
+       alone gave 72.7 degrees at ff against 61.7). The VREFN bit's load applies to the
+       circuit as it stands too, because the ota bench uses only the VREFP switch.
+     - Not covered yet: signoff/pending (ota_load_bits).
 
 Checked and found sound by the reviewer: the order of the edges (the bypass opens after
 the top-plate switch, with no glitch on BYP), start-up (the delay capacitor starts

@@ -32,9 +32,8 @@ missing or incomplete file stops the bench.
      - A0 at 100 Hz and β = v(sum)/v(out), AC of the op-amp in unity feedback
    * - Settling
      - linear settling of each phase's step over 1.9 us with the closed-loop time
-       constant, behind the rppd edge where there is one (94 ns on Cs1's DAC side, 100 ns
-       on Cs2's sampling side). A step whose fastest linear rate exceeds the slew rate
-       slews first, then settles exponentially.
+       constant. A step whose fastest linear rate exceeds the slew rate slews first, then
+       settles exponentially.
      - unity-gain frequency of the loop (phi2) and of the op-amp (phi1, scaled by Ci1's
        feedback factor), slew rates from 20 % to 80 % of a 0.4 V follower step, each way
    * - Offsets
@@ -66,9 +65,9 @@ sampled thermal noise, (4/3)·kT/Cc·β·(1 + gm3/gm1), so the stretch row noise
 is missed at every corner.
 
 Not modelled: the gain's change with the output level, ota2's noise, charge injection and
-clock feedthrough of the switches, the source impedance of the references and of VCM,
-and the rppd's spread over the corners (the edge time constants are nominal). The sndr
-bench runs at the corners without mismatch.
+clock feedthrough of the switches, the switches' own time constants, and the source
+impedance of the references and of VCM. The sndr bench runs at the corners without
+mismatch.
 
 The sndr bench
 --------------
@@ -89,7 +88,10 @@ Results
 -------
 
 From ``signoff sim`` of the sndr bench at each corner, with core extracted from the
-drawn layout and the other blocks from their schematics. The figures are the model's.
+drawn layout and the other blocks from their schematics, run while the model still
+placed a 94 ns and a 100 ns rppd edge ahead of Cs1's DAC and Cs2 (a change to the
+integrators that was not kept). The figures are the model's. The CI figures of the model
+as it now stands are in the README.
 
 .. list-table::
    :header-rows: 1

@@ -21,10 +21,6 @@ CLOCK = 256e3
 PERIOD = 1.0 / CLOCK
 PHASE = 1.9e-6
 
-# rppd edges ahead of the capacitors, nominal values of int1's XRD and int2's XRS
-DAC_TAU = 47e3 * CS1
-SAMPLE_TAU = 200e3 * CS2
-
 BOLTZMANN = 1.380649e-23
 SEED = 1
 
@@ -32,26 +28,18 @@ SEED = 1
 class Settling:
     """What an op-amp leaves of an output step at the end of a phase.
 
-    The step is linear through the closed loop (time constant tau) behind an input
-    edge (tau_in), unless its fastest linear rate exceeds the slew rate. Then the
-    output slews until the rate that is left fits, and settles exponentially after
-    that (tau and tau_in taken together).
+    The step is linear through the closed loop (time constant tau), unless its fastest
+    linear rate exceeds the slew rate. Then the output slews until the rate that is left
+    fits, and settles exponentially after that.
     """
 
-    def __init__(self, tau, rise, fall, time=PHASE, tau_in=0.0):
+    def __init__(self, tau, rise, fall, time=PHASE):
         self.rise, self.fall, self.time = rise, fall, time
-        self.tau = tau + tau_in
+        self.tau = tau
         if tau <= 0.0:
             self.share, self.peak = 0.0, 0.0
-        elif tau_in <= 0.0:
-            self.share, self.peak = math.exp(-time / tau), 1.0 / tau
-        elif abs(tau_in - tau) < 1e-3 * tau:
-            self.share, self.peak = (1.0 + time / tau) * math.exp(-time / tau), 1.0 / (math.e * tau)
         else:
-            slow, fast = max(tau, tau_in), min(tau, tau_in)
-            self.share = (slow * math.exp(-time / slow) - fast * math.exp(-time / fast)) / (slow - fast)
-            top = slow * fast * math.log(slow / fast) / (slow - fast)
-            self.peak = (math.exp(-top / slow) - math.exp(-top / fast)) / (slow - fast)
+            self.share, self.peak = math.exp(-time / tau), 1.0 / tau
 
     def error(self, step):
         if self.peak == 0.0 or step == 0.0:
@@ -81,14 +69,13 @@ class Integrator:
     settling: Settling = None
 
     @classmethod
-    def from_amplifier(cls, amplifier, sampled, tau_in=0.0):
+    def from_amplifier(cls, amplifier, sampled):
         inverse = 1.0 / amplifier.gain
         rest = 1.0 / amplifier.beta - sampled
         if rest < 1.0 - 1e-9:
             raise ValueError(f"feedback factor {amplifier.beta:.4f} is above Ci over Ci + the sampling capacitors")
         tau = 1.0 / (2 * math.pi * amplifier.loop_ugf_hz)
-        settling = Settling(tau, amplifier.slew_rise_v_per_s / VREF, amplifier.slew_fall_v_per_s / VREF,
-                            tau_in=tau_in)
+        settling = Settling(tau, amplifier.slew_rise_v_per_s / VREF, amplifier.slew_fall_v_per_s / VREF)
         return cls(hold=1.0 + rest * inverse, gain=1.0 + inverse / amplifier.beta,
                    offset=amplifier.offset_v / VREF, settling=settling)
 
@@ -162,13 +149,13 @@ class Loop:
     @classmethod
     def from_parameters(cls, parameters):
         ota = parameters.ota
-        first = Integrator.from_amplifier(ota, A1, tau_in=DAC_TAU)
+        first = Integrator.from_amplifier(ota, A1)
         second = Integrator.from_amplifier(parameters.ota2, A2 + B2)
 
         # int1 holds during phi1, with Ci1 alone in its feedback
         held = 1.0 / (1.0 / ota.beta - A1)
         sample = Settling(1.0 / (2 * math.pi * ota.gbw_hz * held), ota.slew_rise_v_per_s / VREF,
-                          ota.slew_fall_v_per_s / VREF, tau_in=SAMPLE_TAU)
+                          ota.slew_fall_v_per_s / VREF)
         return cls(first, second, sample, parameters.comparator_offset_v / VREF,
                    parameters.comparator_hysteresis_v / VREF)
 
