@@ -160,14 +160,15 @@ def comparator(vdd):
     for part, inputs, start in ((bits[:ramp], difference[:ramp], 0), (bits[ramp:], difference[ramp:], 1)):
         # Near the threshold a decision can depend on the one before, so Q may change more
         # than once. The threshold is the middle of that band, from the first decision of
-        # the new value to the last of the old.
+        # the new value to the last of the old. A clean change has no band: its threshold
+        # lies between two steps of the ramp, 1 mV apart outside +-1 mV.
         decided = ''.join(str(bit) for bit in part)
         if part[0] != start or part[-1] == start:
             raise ValueError(f"the comparator's decisions over +-{COARSE[-1] * 1e3:.0f} mV do not go from "
                              f"{start} to {1 - start}: {decided}")
         first = np.flatnonzero(part != start)[0]
         last = np.flatnonzero(part == start)[-1]
-        band = abs(inputs[last] - inputs[first])
+        band = abs(inputs[last] - inputs[first]) if last > first else 0.0
         if band > BAND_LIMIT:
             raise ValueError(f"the comparator's decisions are undecided over {band * 1e3:.2f} mV: {decided}")
         thresholds.append(0.5 * (inputs[first] + inputs[last]))

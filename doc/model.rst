@@ -87,11 +87,9 @@ two densities as ``model_delta_pct``.
 Results
 -------
 
-From ``signoff sim`` of the sndr bench at each corner, with core extracted from the
-drawn layout and the other blocks from their schematics, run while the model still
-placed a 94 ns and a 100 ns rppd edge ahead of Cs1's DAC and Cs2 (a change to the
-integrators that was not kept). The figures are the model's. The CI figures of the model
-as it now stands are in the README.
+From the sndr bench at each corner in the clean-clone CI run of revision 32123eb, with
+core extracted from the drawn layout and the other blocks from their schematics. The
+figures are the model's. The run times are from earlier ``signoff sim`` runs of the bench.
 
 .. list-table::
    :header-rows: 1
