@@ -55,13 +55,19 @@ gives the SNDR and noise rows. The datasheet is not written yet (signoff/pending
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/meissa.toml` in the
-clean-clone CI run of revision a086611 (SIGNOFF OPEN: only rows of signoff/pending fail),
-and core_pm, lu_b, wide_space and the area from `signoff run signoff/core.toml` in the
-same run (SIGNOFF PASS). Source says what was simulated: "extracted" where the bench
-holds core and simulates its extracted layout (the other cells of that bench from their
-schematics), "schematic" where the bench holds no core. The worst value is over the four
-corners (tt 1.20 V 25 C; ss 1.08 V 85 C; ss 1.08 V -20 C; ff 1.32 V -20 C) unless the row
-is held to the typical corner. Mismatch rows use fixed-seed samples at typical.
+clean-clone CI run of revision 32123eb, and core_pm, lu_b, wide_space and the area from
+`signoff run signoff/core.toml` in the same run (SIGNOFF PASS). That run failed only on
+two of the five dc mismatch samples, whose model step (the comparator threshold, since
+mended) stopped the bench. The mismatch rows of the dc bench come from the clean-clone CI
+run of revision 7a03b1a, which mends it. Every other figure of 32123eb is the same, to
+the digits shown, as in the CI run of a086611, which had the same circuit. Source says
+what was simulated: "extracted" where the bench holds core and simulates its extracted
+layout (the other cells of that bench from their schematics), "schematic" where the
+bench holds no core, "model" for the Python model with its parameters from block
+simulations at the corner (core extracted), "RTL" for Icarus and "routed" for the
+OpenROAD flow. The worst value is over the four corners (tt 1.20 V 25 C; ss 1.08 V 85 C;
+ss 1.08 V -20 C; ff 1.32 V -20 C) unless the row is held to the typical corner. Mismatch
+rows use fixed-seed samples at typical.
 
 | Row | Limit | Typical | Worst (corner) | Bench | Source |
 |---|---|---|---|---|---|
@@ -103,12 +109,24 @@ is held to the typical corner. Mismatch rows use fixed-seed samples at typical.
 | dacsel_function (own row) | 0 | 0 | 0 | dacsel | schematic |
 | tgate_ron (own row) | ≤ 10 kOhm | 5.17 kOhm | 6.34 kOhm (ss 85 C) | tgate | schematic |
 | lu_b, wide_space, own rule counts on the drawn core (core configuration) | 0 | 0 | 0 | drc_rules | layout |
+| sndr, -6 dBFS, 50 Hz, 0.5 to 250 Hz | ≥ 74 dB | 78.4 dB | 77.5 dB (ss 85 C) | sndr | model |
+| sndr at -20 dBFS (reported) | | 64.4 dB | 63.5 dB (ss 85 C) | sndr | model |
+| noise, in band (stretch), op-amp noise from .noise, an estimate | ≤ 10 uVrms | 12.8 uVrms | 14.2 uVrms (ss 85 C): misses, pending | sndr | model |
+| model_agree, model against transistors, vin -0.24, 0.03, 0.24 V | ≤ 1 % | 0 to 0.20 % | 0.20 % (one count of 512) | dc | model, extracted |
+| logic_bench, self-checking testbench, 8,884 checks | 0 | 0 | one run | logic | RTL |
+| logic_reset, outputs unknown after reset | 0 | 0 | one run | logic | RTL |
+| logic_route, routing, antenna and KLayout DRC violations | 0 | | 13, all global density rules of the KLayout deck: misses, pending | flow | routed |
+| logic_setup, 5 % derate, slow and fast libraries | ≥ 0 ns | | 1171 ns | flow | routed |
+| logic_hold, 5 % derate, slow and fast libraries | ≥ 0 ns | | 0.124 ns | flow | routed |
 
 core is 149.5 um by 178.0 um, 26,606 um² (`core.area_um2` of `signoff run
-signoff/core.toml`, which passes DRC in the kit's deck, LVS and core_pm). Not built yet, and listed in signoff/pending: the Python model
-(rows sndr, noise and model_agree), the control logic meissa_ctrl with its bench and flow
-(rows logic_bench, logic_reset, logic_route, logic_setup and logic_hold), the datasheet,
-and the planted model and logic faults. At the typical corner the first op-amp's
+signoff/core.toml`, which passes DRC in the kit's deck, LVS and core_pm). Still open in signoff/pending: the datasheet, meissa_ctrl acting in the modulator benches
+through co-simulation, the row logic_route (the flow's deck judges chip-level density
+rules on the macro alone), the stretch row noise, x1's edge kick (rows loop_x1_swing and
+loop_x1_swing_mismatch), the ota bench's load with the VREFN bit, and the run time. The
+planted faults are a slip in core's drawn M9 width (caught by ota_pm), a slip in the drawn
+mirror length (caught by sndr), and the trim register resetting to code 0 (caught by
+logic_bench). At the typical corner the first op-amp's
 integrating-phase load is 2.14 pF with the input pair's gate on the summing node.
 
 ## Commands
@@ -137,22 +155,26 @@ signoff/pending its verdict is SIGNOFF OPEN.
 
 ## Run times
 
-Measured on this machine (8 cores, AMD EPYC) in the clean-clone CI run of revision
-a086611 (`HOME` empty, `.ci/run`), where `make test` runs `signoff run -j 24`: three
-simulations a core, so that all seventeen dc runs, the ramp and the sine start at once,
-and the dc runs at a lower priority leave the cores to the sine first.
+Measured on this machine (8 cores, AMD EPYC) in the clean-clone CI runs of revisions
+32123eb and 7a03b1a (`HOME` empty, `.ci/run`), where `make test` runs `signoff run -j 24`:
+three simulations a core, so that all seventeen dc runs, the ramp, the sine and the short
+benches start at once, and the dc runs at a lower priority leave the cores to the sine
+first.
 
 | Run | Measured | Plan |
 |---|---|---|
-| dc, 64 + 512 cycles, one core | about 28 CPU-minutes each in the CI run (70 min wall there, at low priority among 24); 25 to 29 min wall with seven runs sharing the cores in a `signoff run -j 7` of revision fc438d8 | 4 min |
-| ramp, 64 + 512 cycles, one core | under 31 min wall in the clean-clone CI run of 44bffc6 | |
-| sine, 64 + 1024 cycles, one core | 49 to 58 min wall in the CI run | |
+| dc, 64 + 512 cycles, one core, with the model's block simulations first | about 28 CPU-minutes each; 62 min wall in the CI run of 32123eb, at low priority among 24 | 4 min |
+| ramp, 64 + 512 cycles, one core | 22 to 24 min wall in the CI runs | |
+| sine, 64 + 1024 cycles, one core | 45 to 47 min wall in the CI runs | |
+| sndr, block simulations and two runs of 2^20 clocks of the model, one core | 61 to 69 s of block simulations and about 6 s of model in the CI run of 32123eb | 3 min a corner; 60 s for the model |
+| logic, Icarus testbench and reset test | seconds | |
+| flow, meissa_ctrl through ORFS, 2 threads | about 1.5 min wall | |
 | 64-cycle study run, tt | 143 s on the schematic on an idle core; 192 s on the extracted core with four runs sharing the cores | |
 | `signoff run signoff/core.toml`, whole | 30 s wall, 1.6 CPU-minutes | |
-| `.ci/run` on a clean clone (installs, unit tests, layout, both configurations, faults) | 70 min wall, 543 CPU-minutes (76 min and 591 for 44bffc6) | 30 min |
+| `.ci/run` on a clean clone (installs, unit tests, layout, both configurations, faults) | 77 min wall and about 590 CPU-minutes for 7a03b1a (system-wide busy time over the run, with the machine otherwise idle); 65 min wall for 32123eb | 30 min |
 
-The whole CI needs about 540 CPU-minutes, so a machine with 2 cores would take about
-four and a half hours, beyond CI's 120 minutes. The dc run and the whole of CI miss the plan's
+The whole CI needs about 590 CPU-minutes, so a machine with 2 cores would take about
+five hours, beyond CI's 120 minutes. The dc run and the whole of CI miss the plan's
 budgets, which stays open in signoff/pending as run_time. The time is the evaluation of
 the PSP models over about 2,900 Newton iterations a clock cycle at reltol 1e-4, which
 the latch needs (Modulator transient settings).
