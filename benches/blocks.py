@@ -55,7 +55,7 @@ THRESHOLD_LEVELS = np.concatenate([-COARSE[::-1], FINE, COARSE])
 BAND_LIMIT = 1e-3
 PERIOD = 3.90625e-6
 
-# reltol as in the modulator benches, because at the default the latch can land wrong
+# reltol 1e-4, tighter than the modulator benches, because the threshold steps are 0.1 mV
 COMPARATOR_DECK = """
 .param vcm={vcm}
 .options method=gear reltol=1e-4

@@ -60,7 +60,7 @@ xw2 qb 0 cparasitic c=10f
 xw3 lat 0 cparasitic c=10f
 
 * the modulator benches' settings (meissa/modulator.py)
-.options method=gear reltol=1e-4
+.options method=trap reltol=5e-4 klu
 .save v(vddc) v(lat) v(q) v(qb) v(inp) v(vcm) i(vcmp)
 
 .control

@@ -31,6 +31,9 @@ SETTINGS = {
     "r4trapkri": ("method=trap reltol=1e-4 klu rshunt=1e15 itl4=40", 50e-9, None),
     "r2e4trapkr": ("method=trap reltol=2e-4 klu rshunt=1e15", 50e-9, None),
     "r3e4trapkr": ("method=trap reltol=3e-4 klu rshunt=1e15", 50e-9, None),
+    "r5e4trapkr": ("method=trap reltol=5e-4 klu rshunt=1e15", 50e-9, None),
+    "r1e3trapkr": ("method=trap reltol=1e-3 klu rshunt=1e15", 50e-9, None),
+    "r5kr": ("method=gear reltol=1e-5 klu rshunt=1e15", 50e-9, None),
     "r4q": ("method=gear reltol=1e-4", 50e-9, QUIET),
     "r4c": ("method=gear reltol=1e-4 chgtol=1e-13", 50e-9, None),
 }

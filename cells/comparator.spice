@@ -49,6 +49,13 @@ XM24 QB Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 XM25 QB RESETB SQB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches XM21
 XM26 SQB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches XM22
 
+* output capacitors
+* 100 fF on each output keeps the regeneration time constant near 1 ns, longer than the
+* simulator's step at LAT's edge. A step of more than twice it reverses the growing imbalance
+* and the latch decides at random (Design notes, Latch decided by the solver's step).
+XC3 OUTP VSS cap_cmim w=8.2u l=8.2u ; about 100 fF, 2.7 to 10.3 ns for 1 mV
+XC4 OUTN VSS cap_cmim w=8.2u l=8.2u ; matches XC3
+
 * wiring
 XCW1 OUTP VSS cparasitic c=2f
 XCW2 OUTN VSS cparasitic c=2f

@@ -123,6 +123,34 @@ Gap measured from the delayed phase
   P1DB and P2DB), and the clkgen bench prints both gaps and both lags at every corner:
   gaps of 6.9 to 13.9 ns and lags of 3.4 to 6.4 ns.
 
+Latch decided by the solver's step
+  At reltol 1e-3 the modulator runs still decided against x2 and changed Q between
+  decisions, and at 1e-4 they cost about 2,900 Newton iterations a clock. A 64-cycle run on
+  the extracted core at tt with vin = 0.03 V (trap, reltol 1e-3, 8 flips and 4 wrong
+  decisions) showed why. Between clock edges the steps grow to 0.5 to 1.8 ns, and LAT's
+  rise, the StrongARM's regeneration and the SR latch's change then fall into one step. At
+  21.51 us LAT went from 0 to 1.14 V and OUTN fell to 0.07 V within one 1.8 ns step,
+  though INP was 131 mV above INN and OUTP should have fallen. An implicit integrator
+  multiplies a growing mode exp(t/tau) over a step h by (1 + h/2tau)/(1 - h/2tau) with the
+  trapezoidal rule and by 1/(1 - h/tau) with backward Euler. Once h exceeds 2 tau (tau for
+  Euler) the factor is negative, so each such step reverses the imbalance that decides
+  the latch. The step control cannot see it, because the imbalance is a few millivolts
+  when its sign is set. The StrongARM's outputs parted within about 0.3 ns (0.9 ns for a
+  1 mV decision at tt), far less than the steps at LAT's edge, and reltol 1e-4 only made
+  those steps short enough at the corners that were run.
+
+  A 100 fF MIM capacitor on each of OUTP and OUTN (XC3, XC4) puts the regeneration time
+  constant near a nanosecond. A decision at 1 mV then takes 2.7 to 10.3 ns over the
+  corners (the comparator bench), against 50 ns allowed and half a clock period before
+  dacsel uses Q. With them the modulator runs at trap and reltol 5e-4 with no flip
+  and no wrong decision at any corner (Modulator transient settings, The latch's step),
+  where the unchanged comparator gives 23 flips and 7 wrong decisions at tt. The comparator
+  bench now runs at the modulator's settings. With them it fails the unchanged comparator
+  (one of the four 1 mV decisions at tt and two at ff leave Q as it was) and passes with the
+  capacitors. 50 fF also held in the runs made, and 150 fF slows the 1 mV decision to
+  13.8 ns at ss, -20 C. We took 100 fF, so that a decision from a few microvolts still ends
+  well inside the 20 ns after LAT's rise in which the loop's check accepts a change of Q.
+
 Layout
 ------
 
@@ -277,11 +305,10 @@ Wrong decisions and flips in the modulator transient
   do. Short runs at reltol 1e-3, 1e-4 and 1e-5 and at a 5 ns maximum step showed that
   only the tolerance matters: at 1e-4 no run at any corner flips or decides wrongly, and
   density, power and the fitted integrator steps agree with 1e-5 (the comparison is in
-  Modulator transient settings). No wrong decision or flip remains at the tight setting,
-  so the comparator is left as it is. Every modulator bench runs at reltol 1e-4 (trap
-  with the KLU solver, chosen on the extracted core in Modulator transient settings) and
-  the comparator bench at gear, reltol 1e-4, and the dc bench prints the swings, flips
-  and wrong decisions as rows, so a recurrence fails CI.
+  Modulator transient settings). No wrong decision or flip remained at the tight setting,
+  and the dc bench prints the swings, flips and wrong decisions as rows, so a recurrence
+  fails CI. The cause was found later, and the comparator changed with it (Latch decided
+  by the solver's step).
 
 Extracted core twice as slow in the modulator
   With core's layout given, every modulator run took twice as long for the same

@@ -170,6 +170,24 @@ layout; the others name their run or are from the schematic.
      - Own rows loop_x1_swing and loop_x1_swing_mismatch, which miss and stand in
        signoff/pending with the figures and the attempts; loop_x1_settled and
        loop_x2_settled on the states at the ends of the phases, which hold.
+   * - R17
+     - The whole CI took 85 minutes and about 656 CPU-minutes on an 8-core AMD EPYC and 189
+       minutes and 1,185 CPU-minutes on an 8-core Intel Xeon at 2.6 GHz, beyond CI's 120.
+       The modulator transient made about 600 time points and 2,900 Newton iterations a
+       clock at reltol 1e-4. At 1e-3 it needed 1,050 to 1,270, but the loop broke (8
+       flips and 4 wrong decisions at tt, vin = 0.03 V, extracted core).
+     - blocker
+     - Saved waveforms showed each wrong decision inside one step that spanned LAT's rise
+       and the StrongARM's regeneration, which reverses the latch's growing imbalance
+       (Design notes, Latch decided by the solver's step). 100 fF on each StrongARM
+       output keeps the regeneration near a nanosecond, and the modulator benches run at
+       reltol 5e-4: 1,250 to 1,840 iterations a clock, no flip or wrong decision at any
+       corner, density, power and integrator steps as at reltol 1e-5 (Modulator transient
+       settings, The latch's step). The comparator bench runs at the same settings.
+     - Rows comparator_sign, comparator_hold and comparator_decision at the modulator's
+       settings, which fail the unchanged comparator; the loop rows at every corner and
+       sample; the dc, ramp and sine benches print newton_per_clock and cpu_minutes; the
+       README's run-time table and, while over its goal, the pending row run_time.
 
 Review of the DAC soft start
 ----------------------------

@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 
@@ -15,7 +16,7 @@ WARMUP = 64
 TMAX = 50e-9
 
 # the settings whose bitstream is the circuit's (Modulator transient settings)
-OPTIONS = "method=trap reltol=1e-4 klu rshunt=1e15"
+OPTIONS = "method=trap reltol=5e-4 klu rshunt=1e15"
 
 COMPOSITES = ("int1", "int2", "meissa_analog")
 
@@ -91,12 +92,43 @@ def simulate(name, source, cycles, probes=(), options=OPTIONS, tmax=TMAX, corner
     deck = DECK.format(cells=kit_cells(), options=options, source=source, saved=" ".join(written.values()),
                        tmax=tmax, tstop=cycles * PERIOD, trtol=trtol(options), lets=lets, written=" ".join(written))
     compile_logic(spice.workdir(name))
+    before = child_cpu_seconds()
     _, log = spice.run(deck, name, composites=COMPOSITES, corner_name=corner_name, minutes=minutes,
                        gate_current=False, switches=switches, merge=merge)
+    cpu = child_cpu_seconds() - before
     failures = cosim_failures(log)
     if failures:
         raise spice.SimulationError(f"{name}: co-simulation of meissa_ctrl failed: " + "; ".join(failures[:3]))
-    return measure.read_wrdata(spice.workdir(name) / "modulator.txt")
+    data = measure.read_wrdata(spice.workdir(name) / "modulator.txt")
+    print_cost(log, cycles, cpu)
+    return data
+
+
+def child_cpu_seconds():
+    """User and system time of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_cost(log, cycles, cpu_seconds):
+    """Newton iterations and time points a clock cycle, from ngspice's log, and the CPU-minutes of the run."""
+    found = {}
+    for key, pattern in (("iterations", r"Transient iterations\s*=\s*(\d+)"),
+                         ("points", r"Transient timepoints\s*=\s*(\d+)")):
+        match = re.search(pattern, log)
+        if match is None:
+            raise spice.SimulationError(f"ngspice's log holds no '{key}' count")
+        found[key] = int(match.group(1))
+    if cycles <= 0:
+        raise ValueError(f"{cycles} clock cycles")
+    return {"newton_per_clock": found["iterations"] / cycles, "points_per_clock": found["points"] / cycles,
+            "cpu_minutes": cpu_seconds / 60}
+
+
+def print_cost(log, cycles, cpu_seconds):
+    """Print run_cost's figures, the clock by which settings and designs are compared."""
+    for key, value in run_cost(log, cycles, cpu_seconds).items():
+        print(f"{key} = {value:.2f}")
 
 
 def cosim_failures(log):

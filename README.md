@@ -205,10 +205,14 @@ the latch needs (Modulator transient settings).
 The modulator benches (dc, ramp and sine) switch the kit's PSP gate-current model off
 in every MOS with `altermod`, because with it ngspice stops those transients at clock
 edges with "timestep too small". The gate currents it models are picoamperes. They run
-at reltol 1e-4 with trap integration and the KLU solver, because at the default tolerance
-the solver lands the comparator's latch in the wrong state, and they merge the extracted
-core's parallel fingers into one instance each, which changes no node and halves the run
-time. Every other bench runs the kit's models unchanged, with every finger. The reasons
+at reltol 5e-4 with trap integration and the KLU solver. A looser tolerance lets a step
+at LAT's edge span the comparator's regeneration and decide the latch either way, which
+the 100 fF on each StrongARM output (Design notes, Latch decided by the solver's step)
+holds off down to 5e-4. They merge the extracted core's parallel fingers into one
+instance each, which changes no node and halves the run time. Each modulator bench
+prints its Newton iterations and time points a clock cycle and its CPU-minutes
+(newton_per_clock, points_per_clock, cpu_minutes), by which settings and designs are
+compared. Every other bench runs the kit's models unchanged, with every finger. The reasons
 and the comparisons are in Design notes and Modulator transient settings. Every
 configuration sets `rshunt=1e15` (1 fA at 1 V), because the extracted rppd bodies are
 nodes that hold only capacitance and make the first operating point singular.
