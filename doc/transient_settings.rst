@@ -289,15 +289,15 @@ above (46 decisions from the 17th). Newton iterations a clock cycle are over the
      - none, 1,801
    * - gear, reltol 1e-5, 0.03 V (reference)
      - none, 6,009
-     - REF_SS85
-     - REF_SSM20
+     - none, 5,489
+     - none, 5,495
      - none, 6,295
 
 Against the reference at 0.03 V the chosen setting gives the same density at each corner
-(0.5435 at tt, ff and ss, 85 C, 0.5652 at ss, -20 C), the supply power within 0.1 %
-(29.65 against 29.63 uW at tt, 31.39 against 31.37 uW at ff), x1 steps of 75.0 mV a bit,
-and x2 steps of 0.249 x1 and 37.35 to 37.39 mV a bit, equal to the fourth digit.
-x1's largest excursion differs by 5 to 7 mV and x2's by 2 to 13 mV. At 0.24 V the run at tt
+(0.5435 at tt, ff and ss, 85 C, 0.5652 at ss, -20 C), the supply power within 0.1 % (29.65 against 29.63 uW
+at tt, 31.39 against 31.37 uW at ff), x1 steps of 75.0 mV a bit, and x2 steps of 0.249 x1
+and 37.34 to 37.39 mV a bit, the same to three digits. x1's largest excursion differs by
+1 to 7 mV and x2's by 2 to 13 mV. At 0.24 V the run at tt
 at reltol 1e-4 gives the same density (0.9348), power within 0.1 % and the same steps.
 
 Runs that chose the capacitor and the tolerance, all at vin = 0.03 V:
