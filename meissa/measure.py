@@ -99,30 +99,41 @@ def sinc3_kernel(ratio):
     return np.convolve(np.convolve(box, box), box)
 
 
-def sinc3_decimate(samples, ratio=64):
-    """Third-order CIC decimation with unity DC gain, one output per ratio inputs.
+def sinc3_ends(size, ratio=64, stride=None):
+    """Indices of the inputs after which sinc3_decimate gives its outputs, for size inputs.
 
-    Outputs fall after each whole block of ratio inputs.  Those whose impulse
-    response (3 * ratio - 2 long) still reaches before the first input are
-    dropped, which for ratio >= 3 are the first two.
+    Outputs fall after each whole block of ratio inputs, or after every stride-th
+    input when stride is given (1 gives the filter's output at every clock).
+    Those whose impulse response (3 * ratio - 2 long) still reaches before the
+    first input are dropped.
     """
     ratio = whole(ratio, "ratio", 1)
-    array = finite_vector(samples, "samples")
-    kernel = sinc3_kernel(ratio)
-    ends = np.arange(ratio - 1, array.size, ratio)
-    ends = ends[ends >= kernel.size - 1]
+    stride = ratio if stride is None else whole(stride, "stride", 1)
+    size = whole(size, "size", 0)
+    ends = np.arange(ratio - 1, size, stride)
+    ends = ends[ends >= 3 * ratio - 3]
     if ends.size == 0:
-        raise ValueError(f"{array.size} samples give no settled output at ratio {ratio} "
-                         f"(at least {3 * ratio} needed)")
-    filtered = np.convolve(array, kernel)
+        raise ValueError(f"{size} samples give no settled output at ratio {ratio}, stride {stride}")
+    return ends
+
+
+def sinc3_decimate(samples, ratio=64, stride=None):
+    """Third-order CIC decimation with unity DC gain, at the outputs that sinc3_ends gives.
+
+    By default one output per ratio inputs, of which the first two are dropped
+    for ratio >= 3.
+    """
+    array = finite_vector(samples, "samples")
+    ends = sinc3_ends(array.size, ratio, stride)
+    filtered = np.convolve(array, sinc3_kernel(ratio))
     return filtered[ends]
 
 
-def worst_deviation_pct(bits, ideal_density, ratio=64, delay=0):
+def worst_deviation_pct(bits, ideal_density, ratio=64, delay=0, stride=None):
     """Worst |decimated bitstream - decimated ideal density| in % of span.
 
     The bitstream is moved delay samples earlier, to undo the loop's own delay,
-    before both are decimated alike.
+    before both are decimated alike (stride as for sinc3_decimate).
     """
     bits = bit_vector(bits)
     ideal = finite_vector(ideal_density, "ideal_density")
@@ -134,7 +145,7 @@ def worst_deviation_pct(bits, ideal_density, ratio=64, delay=0):
     if delay:
         bits = bits[delay:]
         ideal = ideal[:-delay]
-    difference = sinc3_decimate(bits, ratio) - sinc3_decimate(ideal, ratio)
+    difference = sinc3_decimate(bits, ratio, stride) - sinc3_decimate(ideal, ratio, stride)
     return float(np.max(np.abs(difference))) / SPAN * 100.0
 
 
@@ -266,7 +277,7 @@ def column(data, name):
 
 
 def conversion_error(data, period, first, count, delay=0, ratio=64, full_scale=FULL_SCALE, stream="v(q)",
-                     stream_first=None):
+                     stream_first=None, stride=None):
     """Worst decimated deviation of a modulator run from its own input.
 
     data is read_wrdata's result holding time, the bitstream's column (v(q)
@@ -274,9 +285,12 @@ def conversion_error(data, period, first, count, delay=0, ratio=64, full_scale=F
     strobed at first + k * period and the bitstream at stream_first + k *
     period (first unless given).  The bitstream is turned into bits against the
     mean supply and compared with the ideal density of vin - vcm after
-    decimation.  Returns a dict of error_pct, the number of bits and of
-    decimated outputs, the density, the supply used and the bits themselves
-    (bitstream).
+    decimation (stride as for sinc3_decimate).  Returns a dict of error_pct,
+    the number of bits and of decimated outputs, the density, the supply used,
+    the bits themselves (bitstream), and what was judged: the lowest and
+    highest decimated input in volts about VCM (judged_low_v, judged_high_v)
+    and the instant at the centre of each judged output's response
+    (judged_centres, the input's strobe there).
     """
     times = column(data, "time")
     instants = strobe_times(first, period, count)
@@ -288,10 +302,16 @@ def conversion_error(data, period, first, count, delay=0, ratio=64, full_scale=F
 
     bits = bits_from_levels(levels, vdd)
     ideal = ideal_density(vin - vcm, full_scale)
-    error = worst_deviation_pct(bits, ideal, ratio, delay)
-    outputs = sinc3_decimate(bits[delay:], ratio).size
-    return {"error_pct": error, "bits": bits.size, "outputs": outputs, "density": density(bits), "vdd": vdd,
-            "bitstream": bits}
+    error = worst_deviation_pct(bits, ideal, ratio, delay, stride)
+
+    # the input is decimated without the last delay strobes, as worst_deviation_pct does
+    kept = bits.size - delay
+    judged = sinc3_decimate((vin - vcm)[:kept], ratio, stride)
+    ends = sinc3_ends(kept, ratio, stride)
+    centres = instants[ends] - 1.5 * (ratio - 1) * period
+    return {"error_pct": error, "bits": bits.size, "outputs": judged.size, "density": density(bits), "vdd": vdd,
+            "bitstream": bits, "judged_low_v": float(judged.min()), "judged_high_v": float(judged.max()),
+            "judged_centres": centres}
 
 
 # loop health
