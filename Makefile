@@ -1,4 +1,4 @@
-# meissa: the typical-corner conversions, and everything that CI runs
+# meissa: a short look at the typical corner, the conversions, and everything that CI runs
 
 CONFIG := signoff/meissa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -7,13 +7,21 @@ PYTHON ?= python3
 LAYOUT := build/layout/core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all convert test unit signoff pending crossings layout datasheet clean
+.PHONY: all demo convert ramp sine test unit signoff pending crossings layout datasheet clean
 
-all: convert
+all: demo
+
+# a 64-cycle modulator transient on the schematics and the model's spectrum, PNGs in build/demo
+demo:
+	$(PYTHON) benches/demo.py
 
 # ramp and sine through the modulator on transistors, with their figures
-convert:
+convert: ramp sine
+
+ramp: layout
 	signoff sim $(CONFIG) ramp --corner $(TYPICAL)
+
+sine: layout
 	signoff sim $(CONFIG) sine --corner $(TYPICAL)
 
 # what CI runs

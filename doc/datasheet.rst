@@ -969,8 +969,9 @@ there matches the trim bench's figure.
 Bitstream density against the input on transistors at tt, from the run's ramp waveform
 (extracted). The bitstream and the input at each decision are filtered alike by a sinc3
 of 64, at every clock for the line and every 64th clock for the dots, and the three dc
-runs at tt are marked. The ramp's filtered input spans only ±0.17 V, because the filter
-needs 190 clocks of the 512. The largest deviation of the decimated outputs is 0.006 %
+runs at tt are marked. In that run the ramp's filtered input spans only ±0.17 V, because the filter
+needs 190 clocks of the 512. The ramp bench has since held the ramp's ends for the
+filter's length and judges the filter at every clock (Design review, R20). The largest deviation of the decimated outputs is 0.006 %
 of the span, and of the dc runs 0.156 % (at -0.24 V).
 
 Trim procedure

@@ -426,3 +426,19 @@ Trtol lowered by the co-simulation
   added to its netlist. The output delay is now 600 ps, a clock-to-output time of the slow
   library's reset flop, and a 27-cycle run at tt, vin 0.03 V on the extracted core then
   gave dout equal to Q's decisions in all 16 judged cycles and trim code 8.
+
+Ramp judged short of its ends
+  The ramp bench swept VIN from -0.27 to +0.27 V over exactly its 512 counted cycles. The
+  sinc3 by 64 has no settled output before its 190th input and the loop's delay takes two
+  more, so only five decimated outputs were judged, at filtered inputs of -0.168 to
+  +0.102 V. The top of the range, where x1 is largest and overload would show first, was
+  never judged. The sine bench judged its one period the same way, with the centres of
+  its 13 outputs at 34 to 304 degrees. Both benches now judge the sinc3 at every clock,
+  which covers every phase of the decimation and needs the fewest extra cycles. The ramp
+  holds -0.27 V for 103 cycles before its 512-cycle ramp and +0.27 V for 106 after it,
+  the fewest that bring the judged input to ±0.26 V. We did not drive the input past
+  ±0.27 V, because a second-order loop overloads near full scale. The sine now counts
+  1215 cycles, so that the centres of its judged outputs cover a whole period. Each bench
+  prints what it judged and fails when that falls short. In ``signoff sim`` of the ramp
+  at tt (extracted core) the worst deviation, 0.028 % of the span, falls at a filtered
+  input of +0.256 V, in the part that was not judged before.

@@ -170,6 +170,21 @@ layout; the others name their run or are from the schematic.
      - Own rows loop_x1_swing and loop_x1_swing_mismatch, which miss and stand in
        signoff/pending with the figures and the attempts; loop_x1_settled and
        loop_x2_settled on the states at the ends of the phases, which hold.
+   * - R20
+     - The ramp bench swept -0.27 to +0.27 V over exactly its 512 counted cycles, and the
+       sinc3 by 64 judged only five outputs, at filtered inputs of -0.168 to +0.102 V. The
+       top of the range, where x1 is largest and overload would show, was never judged.
+       The sine judged the centres of its outputs at 34 to 304 degrees of its one period.
+     - major
+     - The sinc3 is judged at every clock. The ramp holds its ends for 103 and 106 cycles
+       around the 512-cycle ramp (787 cycles in all against 578), and the sine counts 1215
+       cycles (1281 against 1090), so that one whole period is judged. The input stays
+       within ±0.27 V.
+     - The ramp bench prints judged_low_v and judged_high_v, the sine bench its judged
+       phases, and each fails when the ramp's judged input does not reach ±0.26 V or the
+       sine's judged centres cover less than one period, with unit tests on known ramps and
+       sines. ``signoff sim`` of the ramp at tt: -0.260 to +0.260 V judged, 0.028 % (worst
+       at +0.256 V).
 
 Review of the DAC soft start
 ----------------------------

@@ -113,7 +113,8 @@ def sinc3_ends(size, ratio=64, stride=None):
     ends = np.arange(ratio - 1, size, stride)
     ends = ends[ends >= 3 * ratio - 3]
     if ends.size == 0:
-        raise ValueError(f"{size} samples give no settled output at ratio {ratio}, stride {stride}")
+        raise ValueError(f"{size} samples give no settled output at ratio {ratio}, stride {stride} "
+                         f"(too few, or fewer than the filter's {3 * ratio - 2})")
     return ends
 
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from meissa.measure import (bits_from_levels, column, conversion_error, density, density_error_pct,
-                            psrr_db, read_wrdata, sample_at, sinc3_decimate, strobe_times, ugf_pm,
+                            psrr_db, read_wrdata, sample_at, sinc3_decimate, sinc3_ends, strobe_times, ugf_pm,
                             worst_deviation_pct)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -119,6 +119,22 @@ def test_decimation_length_limits():
         sinc3_decimate(np.zeros(191))
     with pytest.raises(ValueError):
         sinc3_decimate([])
+
+
+def test_decimation_at_every_clock_holds_the_decimated_outputs():
+    samples = np.random.default_rng(3).random(700)
+    every = sinc3_decimate(samples, stride=1)
+    assert every.size == 700 - 189
+    assert np.allclose(every[2::64][:8], sinc3_decimate(samples))
+    assert np.array_equal(sinc3_ends(700, stride=1), np.arange(189, 700))
+    with pytest.raises(ValueError):
+        sinc3_decimate(np.zeros(189), stride=1)
+
+
+@pytest.mark.parametrize("stride", [0, -1, 1.0, True])
+def test_decimation_refuses_bad_stride(stride):
+    with pytest.raises(ValueError):
+        sinc3_decimate(np.zeros(640), stride=stride)
 
 
 @pytest.mark.parametrize("ratio", [0, -64, 6.4, True])
