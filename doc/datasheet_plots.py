@@ -440,7 +440,7 @@ def ramp_points(run):
         data = measure.read_wrdata(path)
     except ValueError as error:
         raise RunError(str(error)) from None
-    for name in ("time", "v(q)", "v(vin)", "v(vcm)", "v(vdd)"):
+    for name in ("time", "v(q)", "v(dout)", "v(vin)", "v(vcm)", "v(vdd)"):
         waveform_column(data, name, path)
 
     count, _ = convert.source("ramp")
