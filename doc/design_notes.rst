@@ -441,4 +441,5 @@ Ramp judged short of its ends
   1215 cycles, so that the centres of its judged outputs cover a whole period. Each bench
   prints what it judged and fails when that falls short. In ``signoff sim`` of the ramp
   at tt (extracted core) the worst deviation, 0.028 % of the span, falls at a filtered
-  input of +0.256 V, in the part that was not judged before.
+  input of +0.256 V, in the part that was not judged before. The sine there gives 0.040 %
+  over 33.3 to 392.9 degrees, and its worst already falls within the first 1024 cycles.

@@ -183,8 +183,8 @@ layout; the others name their run or are from the schematic.
      - The ramp bench prints judged_low_v and judged_high_v, the sine bench its judged
        phases, and each fails when the ramp's judged input does not reach ±0.26 V or the
        sine's judged centres cover less than one period, with unit tests on known ramps and
-       sines. ``signoff sim`` of the ramp at tt: -0.260 to +0.260 V judged, 0.028 % (worst
-       at +0.256 V).
+       sines. ``signoff sim`` at tt: the ramp judged over -0.260 to +0.260 V, 0.028 % (worst
+       at +0.256 V); the sine judged from 33.3 to 392.9 degrees, 0.040 %.
 
 Review of the DAC soft start
 ----------------------------

@@ -124,8 +124,8 @@ rows use fixed-seed samples at typical.
 The ramp and sine rows come from the benches of 1f2d4b9, which judged every 64th output of
 the sinc3 and so only -0.17 to +0.10 V of the ramp and 270 degrees of the sine. The benches
 now judge the sinc3 at every clock over ±0.26 V of the ramp and a whole period of the sine
-(Design review, R20). `signoff sim` of the ramp at tt on them gives 0.028 %, worst at a
-filtered input of +0.256 V.
+(Design review, R20). `signoff sim` at tt on them gives 0.028 % for the ramp, worst at a
+filtered input of +0.256 V, and 0.040 % for the sine, judged from 33.3 to 392.9 degrees.
 
 core is 149.5 um by 178.0 um, 26,606 um² (`core.area_um2` of `signoff run
 signoff/core.toml`, which passes DRC in the kit's deck, LVS and core_pm). Still open in signoff/pending: the stretch row noise, x1's edge
@@ -156,7 +156,7 @@ and the model then print the SNDR and noise at -6 dBFS. It writes build/demo/mod
 (x1, x2 and dout) and build/demo/spectrum.png (the model's spectrum). `make ramp` and
 `make sine` run the ramp and the sine through the modulator at the typical corner with
 `signoff sim`, after the layout, and print their figures; `make convert` runs both. They
-take about 40 and 65 minutes on one core. `make layout` draws core with Magic (layout/core.tcl) into
+took 48 and 81 minutes on one core with the machine shared. `make layout` draws core with Magic (layout/core.tcl) into
 build/layout/core.gds; the GDS is built, never committed. `make test` runs what CI runs:
 the unit tests of the measurement, trim, netlist and rule-check code, the layout, `signoff
 run` on every configuration in signoff/ (signoff/core.toml: core's DRC, LVS and its
@@ -189,7 +189,7 @@ first.
 |---|---|---|
 | dc, 64 + 512 cycles, one core, with the model's block simulations first | about 28 CPU-minutes each; 62 min wall in the CI run of 32123eb and 80 to 81 min in that of 1f2d4b9, at low priority among 24 | 4 min |
 | ramp, 64 + 721 + 2 cycles, one core | 48 min wall in `signoff sim` at tt with the machine shared (load 8 to 13), 2,891 Newton iterations a cycle; 22 to 28 min in the CI runs of 32123eb, 7a03b1a and 1f2d4b9, which ran 64 + 512 + 2 | |
-| sine, 64 + 1215 + 2 cycles, one core | 45 to 54 min wall in the CI runs of 32123eb, 7a03b1a and 1f2d4b9, which ran 64 + 1024 + 2 | |
+| sine, 64 + 1215 + 2 cycles, one core | 81 min wall in `signoff sim` at tt with the machine shared (load 4 to 13), 2,934 Newton iterations a cycle; 45 to 54 min wall in the CI runs of 32123eb, 7a03b1a and 1f2d4b9, which ran 64 + 1024 + 2 | |
 | `make`, the 64-cycle transient on the schematics, block simulations and model, one core | 3.7 to 4.1 min wall with the machine shared (load 10 to 13): 193 to 215 s of transient, 28 to 29 s of block simulations and model | |
 | sndr, block simulations and two runs of 2^20 clocks of the model, one core | 61 to 69 s of block simulations and about 6 s of model in the CI runs of 32123eb and 1f2d4b9 | 3 min a corner; 60 s for the model |
 | logic, Icarus testbench and reset test | seconds | |
