@@ -31,7 +31,7 @@ xs8 vcm vcm p2d p2db vload 0 tgate
 * dacsel and the comparator, with a fixed bit
 vbit bit_src 0 {vcm+10m}
 rbit bit_src bit 100
-xsel vload 0 vload 0 p2d p2db rp1 rp1b rn1 rn1b rp2 rp2b rn2 rn2b dacsel
+xsel vload 0 vload 0 p2d p2db rp rpb rn rnb dacsel
 xcmp vload 0 bit vcm lat q qb comparator
 
 * clock lines across the macro

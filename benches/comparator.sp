@@ -48,11 +48,11 @@ xcinp inp 0 cap_cmim w=18u l=18u
 xdut vddc 0 inp vcm lat q qb comparator
 
 * next stage: dacsel and its four reference switches onto Cs1 and Cd2
-xsel vdd 0 q qb p2d p2db rp1 rp1b rn1 rn1b rp2 rp2b rn2 rn2b dacsel
-xsp1 refp dac1 rp1 rp1b vdd 0 tgate
-xsn1 refn dac1 rn1 rn1b vdd 0 tgate
-xsp2 refp dac2 rp2 rp2b vdd 0 tgate
-xsn2 refn dac2 rn2 rn2b vdd 0 tgate
+xsel vdd 0 q qb p2d p2db rp rpb rn rnb dacsel
+xsp1 refp dac1 rp rpb vdd 0 tgate
+xsn1 refn dac1 rn rnb vdd 0 tgate
+xsp2 refp dac2 rp rpb vdd 0 tgate
+xsn2 refn dac2 rn rnb vdd 0 tgate
 xc1 dac1 0 cap_cmim w=36u l=36u
 xc2 dac2 0 cap_cmim w=13u l=13u
 xw1 q 0 cparasitic c=10f

@@ -29,13 +29,13 @@ rinp inp_src inp 10k
 xcinp inp 0 cap_cmim w=18u l=18u
 xcmp vdd 0 inp vcm lat q qb comparator
 
-xdut vdd 0 q qb p2d p2db rp1 rp1b rn1 rn1b rp2 rp2b rn2 rn2b dacsel
+xdut vdd 0 q qb p2d p2db rp rpb rn rnb dacsel
 
-* the four reference switches onto Cs1 and Cd2
-xsp1 refp dac1 rp1 rp1b vdd 0 tgate
-xsn1 refn dac1 rn1 rn1b vdd 0 tgate
-xsp2 refp dac2 rp2 rp2b vdd 0 tgate
-xsn2 refn dac2 rn2 rn2b vdd 0 tgate
+* the four reference switches onto Cs1 and Cd2, one enable pair for each reference
+xsp1 refp dac1 rp rpb vdd 0 tgate
+xsn1 refn dac1 rn rnb vdd 0 tgate
+xsp2 refp dac2 rp rpb vdd 0 tgate
+xsn2 refn dac2 rn rnb vdd 0 tgate
 xc1 dac1 0 cap_cmim w=36u l=36u
 xc2 dac2 0 cap_cmim w=13u l=13u
 xw1 q 0 cparasitic c=10f
@@ -44,7 +44,7 @@ xw3 p2d 0 cparasitic c=10f
 xw4 p2db 0 cparasitic c=10f
 
 .options method=gear reltol=1e-4
-.save v(vdd) v(rp1) v(rp1b) v(rn1) v(rn1b) v(rp2) v(rp2b) v(rn2) v(rn2b)
+.save v(vdd) v(rp) v(rpb) v(rn) v(rnb)
 
 .control
 tran 0.1n 29u 0 1n
@@ -53,14 +53,10 @@ let half = supply / 2
 let period = 3.90625u
 
 * a switch is on with both enables asserted and off with both released, and anything else is wrong
-let onp1 = (v(rp1) gt half) and (v(rp1b) lt half)
-let offp1 = (v(rp1) lt half) and (v(rp1b) gt half)
-let onn1 = (v(rn1) gt half) and (v(rn1b) lt half)
-let offn1 = (v(rn1) lt half) and (v(rn1b) gt half)
-let onp2 = (v(rp2) gt half) and (v(rp2b) lt half)
-let offp2 = (v(rp2) lt half) and (v(rp2b) gt half)
-let onn2 = (v(rn2) gt half) and (v(rn2b) lt half)
-let offn2 = (v(rn2) lt half) and (v(rn2b) gt half)
+let onp = (v(rp) gt half) and (v(rpb) lt half)
+let offp = (v(rp) lt half) and (v(rpb) gt half)
+let onn = (v(rn) gt half) and (v(rnb) lt half)
+let offn = (v(rn) lt half) and (v(rnb) gt half)
 
 * expected bit of cycles 1 to 6
 compose bits values 1 0 0 1 1 0
@@ -70,45 +66,31 @@ while k lt 6
   let bit = bits[k]
   let phase1 = 1u + (k + 1) * period + period / 4
   let phase2 = phase1 + period / 2
-  let sp1 = -1
-  let fp1 = -1
-  let sn1 = -1
-  let fn1 = -1
-  let sp2 = -1
-  let fp2 = -1
-  let sn2 = -1
-  let fn2 = -1
-  meas tran sp1 find onp1 at=$&phase2 > /dev/null
-  meas tran fp1 find offp1 at=$&phase2 > /dev/null
-  meas tran sn1 find onn1 at=$&phase2 > /dev/null
-  meas tran fn1 find offn1 at=$&phase2 > /dev/null
-  meas tran sp2 find onp2 at=$&phase2 > /dev/null
-  meas tran fp2 find offp2 at=$&phase2 > /dev/null
-  meas tran sn2 find onn2 at=$&phase2 > /dev/null
-  meas tran fn2 find offn2 at=$&phase2 > /dev/null
+  let sp = -1
+  let fp = -1
+  let sn = -1
+  let fn = -1
+  meas tran sp find onp at=$&phase2 > /dev/null
+  meas tran fp find offp at=$&phase2 > /dev/null
+  meas tran sn find onn at=$&phase2 > /dev/null
+  meas tran fn find offn at=$&phase2 > /dev/null
   if bit gt 0.5
-    let wrong = wrong + (sp1 ne 1) + (fn1 ne 1) + (sp2 ne 1) + (fn2 ne 1)
+    let wrong = wrong + (sp ne 1) + (fn ne 1)
   else
-    let wrong = wrong + (fp1 ne 1) + (sn1 ne 1) + (fp2 ne 1) + (sn2 ne 1)
+    let wrong = wrong + (fp ne 1) + (sn ne 1)
   end
-  let fp1 = -1
-  let fn1 = -1
-  let fp2 = -1
-  let fn2 = -1
-  meas tran fp1 find offp1 at=$&phase1 > /dev/null
-  meas tran fn1 find offn1 at=$&phase1 > /dev/null
-  meas tran fp2 find offp2 at=$&phase1 > /dev/null
-  meas tran fn2 find offn2 at=$&phase1 > /dev/null
-  let wrong = wrong + (fp1 ne 1) + (fn1 ne 1) + (fp2 ne 1) + (fn2 ne 1)
+  let fp = -1
+  let fn = -1
+  meas tran fp find offp at=$&phase1 > /dev/null
+  meas tran fn find offn at=$&phase1 > /dev/null
+  let wrong = wrong + (fp ne 1) + (fn ne 1)
   let k = k + 1
 end
 
-* time with both references of a DAC partly on, from the first counted cycle
-let partp1 = (v(rp1) gt half) or (v(rp1b) lt half)
-let partn1 = (v(rn1) gt half) or (v(rn1b) lt half)
-let partp2 = (v(rp2) gt half) or (v(rp2b) lt half)
-let partn2 = (v(rn2) gt half) or (v(rn2b) lt half)
-let both = (partp1 and partn1) or (partp2 and partn2)
+* time with both references partly on, from the first counted cycle
+let partp = (v(rp) gt half) or (v(rpb) lt half)
+let partn = (v(rn) gt half) or (v(rnb) lt half)
+let both = partp and partn
 let from = 1u + period
 let to = from + 6 * period
 let overlap = 1

@@ -7,29 +7,25 @@ XMI1P CKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.
 XMI2N CK CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, logic
 XMI2P CK CKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
 
-* NOR latch, each phase released by the other's delayed phase
-XMA1N A1 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, logic
-XMA2N A1 F2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, logic
-XMA1P NA1 CKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; stacked pair, wider to rise as fast as one NMOS falls
-XMA2P A1 F2 NA1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMA1P
-XMB1N A2 CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, logic
-XMB2N A2 F1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, logic
-XMB1P NA2 CK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMA1P
-XMB2P A2 F1 NA2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMA1P
+* NAND latch, each phase released once the other's delayed complement has risen
+XMA1N A1 CK NA1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; stacked pair, twice the minimum to fall as fast as one minimum NMOS
+XMA2N NA1 P2DB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMA1N
+XMA1P A1 CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the minimum NMOS
+XMA2P A1 P2DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMA1P
+XMB1N A2 CKB NA2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMA1N
+XMB2N NA2 P1DB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMA1N
+XMB1P A2 CKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMA1P
+XMB2P A2 P1DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMA1P
 
-* phi1 non-overlap delay, two RC stages
-* Most of each delay is rppd and MIM rather than gate delay, which keeps the spread of the
+* phi1 non-overlap delay, one RC stage
+* Most of the delay is rppd and MIM rather than gate delay, which keeps the spread of the
 * gap over the corners near 2:1.
 XMC1N C1 A1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; Ron small against the 50k
 XMC1P C1 A1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; Ron small against the 50k
 XRC1 C1 S1 VSS rppd w=0.5u l=96u ; 50k
-XCC1 S1 VSS cap_cmim w=8u l=8u ; about 0.1 pF, 3.5 ns with XRC1
-XMC2N C2 S1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMC1N
-XMC2P C2 S1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMC1P
-XRC2 C2 S2 VSS rppd w=0.5u l=96u ; as XRC1
-XCC2 S2 VSS cap_cmim w=8u l=8u ; as XCC1
-XMC3N Y1 S2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, little crowbar current on the slow edge
-XMC3P Y1 S2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, little crowbar current on the slow edge
+XCC1 S1 VSS cap_cmim w=11.3u l=11.3u ; about 0.2 pF, 7 ns with XRC1
+XMC2N Y1 S1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, little crowbar current on the slow edge
+XMC2P Y1 S1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, little crowbar current on the slow edge
 
 * phi1 drivers, two tgates each
 XMP1N P1 Y1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; two tgates and wire, sub-ns edges
@@ -45,9 +41,9 @@ XMLP LAT Y1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08
 XMD1N D1 P1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMC1N
 XMD1P D1 P1B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMC1P
 XRD1 D1 T1 VSS rppd w=0.5u l=96u ; as XRC1
-XCD1 T1 VSS cap_cmim w=8u l=8u ; as XCC1
-XMD2N Z1 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMC3N
-XMD2P Z1 T1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMC3P
+XCD1 T1 VSS cap_cmim w=8u l=8u ; about 0.1 pF, 3.5 ns with XRD1
+XMD2N Z1 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMC2N
+XMD2P Z1 T1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMC2P
 
 * phi1d drivers, three tgates each
 XMQ1N P1D Z1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; three tgates and wire
@@ -55,21 +51,13 @@ XMQ1P P1D Z1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMQ1BN P1DB P1D VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMQ1N
 XMQ1BP P1DB P1D VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMQ1P
 
-* feedback taken after P1DB, so phi2 waits for both devices of the P1D switches
-XMF1N F1 P1DB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, drives one NOR input
-XMF1P F1 P1DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
-
-* phi2 non-overlap delay, two RC stages
+* phi2 non-overlap delay, one RC stage
 XME1N E1 A2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMC1N
 XME1P E1 A2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMC1P
-XRE1 E1 S3 VSS rppd w=0.5u l=96u ; as XRC1
-XCE1 S3 VSS cap_cmim w=8u l=8u ; as XCC1
-XME2N E2 S3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMC1N
-XME2P E2 S3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMC1P
-XRE2 E2 S4 VSS rppd w=0.5u l=96u ; as XRC1
-XCE2 S4 VSS cap_cmim w=8u l=8u ; as XCC1
-XME3N Y2 S4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMC3N
-XME3P Y2 S4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMC3P
+XRE1 E1 S2 VSS rppd w=0.5u l=96u ; as XRC1
+XCE1 S2 VSS cap_cmim w=11.3u l=11.3u ; as XCC1
+XME2N Y2 S2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMC2N
+XME2P Y2 S2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMC2P
 
 * phi2 drivers, two tgates each
 XMP2N P2 Y2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMP1N
@@ -81,9 +69,9 @@ XMP2BP P2B P2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.
 XMG1N G1 P2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMC1N
 XMG1P G1 P2B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMC1P
 XRG1 G1 T2 VSS rppd w=0.5u l=96u ; as XRC1
-XCG1 T2 VSS cap_cmim w=8u l=8u ; as XCC1
-XMG2N Z2 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMC3N
-XMG2P Z2 T2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMC3P
+XCG1 T2 VSS cap_cmim w=8u l=8u ; as XCD1
+XMG2N Z2 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMC2N
+XMG2P Z2 T2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMC2P
 
 * phi2d drivers, one tgate and dacsel
 XMQ2N P2D Z2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; one tgate and dacsel
@@ -91,17 +79,13 @@ XMQ2P P2D Z2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.0
 XMQ2BN P2DB P2D VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMQ2N
 XMQ2BP P2DB P2D VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; as XMQ2P
 
-* feedback taken after P2DB
-XMF2N F2 P2DB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMF1N
-XMF2P F2 P2DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XMF1P
-
 * wiring
 XCW1 CK VSS cparasitic c=2f
 XCW2 CKB VSS cparasitic c=2f
 XCW3 A1 VSS cparasitic c=1f
 XCW4 A2 VSS cparasitic c=1f
-XCW5 F1 VSS cparasitic c=3f
-XCW6 F2 VSS cparasitic c=3f
+XCW5 P1DB VSS cparasitic c=3f
+XCW6 P2DB VSS cparasitic c=3f
 XCW7 Y1 VSS cparasitic c=1f
 XCW8 Y2 VSS cparasitic c=1f
 XCW9 Z1 VSS cparasitic c=1f
