@@ -119,9 +119,136 @@ Kickback
 
 Gap measured from the delayed phase
   The non-overlap gap is measured from a delayed phase falling to the other phase rising.
-  The NOR loop takes each phase's release from the other's delayed complement (after
-  P1DB and P2DB), and the clkgen bench prints both gaps and both lags at every corner:
-  gaps of 6.9 to 13.9 ns and lags of 3.4 to 6.4 ns.
+  The latch takes each phase's release from the other's delayed complement (P1DB and
+  P2DB), and the clkgen bench prints both gaps and both lags at every corner. The first
+  circuit gave gaps of 6.9 to 13.9 ns and lags of 3.4 to 6.4 ns.
+
+Fewer devices and edges in the clock generator and dacsel
+  The modulator transients spend about 92 % of their time evaluating the PSP models, once
+  for every MOS at every Newton iteration, and every separate switching event in a clock
+  costs a cluster of 20 to 30 time points. clkgen (54 MOS) and dacsel (32 MOS) held
+  devices and stages that did no work of their own, so both were thinned without changing
+  what they do.
+
+  dacsel made the enables of int1's and int2's reference switches twice from the same
+  inputs. It now makes one set (RP, RPB, RN, RNB) that closes the switches of both DACs.
+  Every device is twice as wide as before for the two tgate gates and the two routes
+  (10 fF a net), so Q, QB, P2D and P2DB see the gate width they saw before. Each enable is
+  still one gate from Q or QB and P2D or P2DB, and at tt it switches 0.29 ns (RP, RN) and
+  0.14 ns (RPB, RNB) after P2D, against 0.27 and 0.15 ns before. dacsel has 16 MOS.
+
+  clkgen's NOR latch took the other phase's delayed complement through an inverter (F1,
+  F2), and each non-overlap delay was two rppd/MIM stages with an inverter between them.
+  The latch is now a NAND of CK (CKB) and P2DB (P1DB) itself, which is the old function
+  with one inversion less, so a phase is still released only once both devices of the
+  other phase's delayed switches are off. Each non-overlap delay is now one stage of the
+  same 50 kOhm and twice the MIM (about 0.2 pF), which drops the middle inverter and its
+  switching event. The delays still come mostly from rppd and MIM. The lag stages, the
+  drivers and LAT are as before, and clkgen has 46 MOS.
+
+  The clkgen bench (``signoff sim``, schematic) before and after:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Gap, smallest (ns)
+       - Gap, largest (ns)
+       - Lag, smallest (ns)
+       - clkgen power (uW)
+     * - tt, 1.20 V, 25 C
+       - 9.07 / 8.45
+       - 9.33 / 8.77
+       - 4.37 / 4.40
+       - 0.298 / 0.285
+     * - ss, 1.08 V, 85 C
+       - 12.47 / 11.18
+       - 12.91 / 11.73
+       - 5.88 / 5.93
+       - 0.235 / 0.226
+     * - ss, 1.08 V, -20 C
+       - 13.34 / 11.68
+       - 13.87 / 12.41
+       - 6.35 / 6.41
+       - 0.226 / 0.218
+     * - ff, 1.32 V, -20 C
+       - 6.88 / 6.51
+       - 7.03 / 6.71
+       - 3.37 / 3.38
+       - 0.407 / 0.385
+
+  The gap now spreads 1.91:1 over the corners (2.02:1 before). The dacsel bench gives no
+  wrong enable and no overlap of the references at the four corners, and the comparator
+  bench at tt gives no wrong decision or hold error and a decision time of 0.949 ns
+  (0.941 ns before). LAT now rises 20.7 ns after CLK at tt (22.7 ns before).
+
+  One RC stage gives the squaring inverter an input half as steep, so P1, P2 and LAT
+  switch more slowly: P1 rises in 0.45 ns (10 to 90 %) at tt and 0.79 ns at ss, 1.08 V,
+  -20 C, against 0.33 and 0.59 ns, and LAT in 0.53 and 0.90 ns against 0.38 and 0.67 ns.
+  The delayed phases keep their edges (P1D 0.31 and 0.54 ns), and P1B and P2B switch in
+  0.2 ns or less. These edges come from a run of the dacsel bench's circuit at both
+  corners outside CI.
+
+  64-cycle runs of ``benches/settings_study.py --settings r4trapkr --vin 0.03`` (schematic
+  leaves, meissa_ctrl acting) before and after, with the decisions from the 17th judged:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Newton iterations
+       - Time points
+       - Seconds
+       - Density
+       - Power (uW)
+       - x1 step a bit (mV)
+       - x2 over x1
+       - x2 step a bit (mV)
+     * - tt, 1.20 V, 25 C
+       - 185,418 / 179,705
+       - 38,380 / 35,522
+       - 214 / 145
+       - 0.5435 / 0.5435
+       - 29.586 / 29.582
+       - 75.085 / 75.086
+       - 0.2489 / 0.2487
+       - 37.364 / 37.360
+     * - ff, 1.32 V, -20 C
+       - 196,100 / 181,848
+       - 39,877 / 36,933
+       - 244 / 157
+       - 0.5652 / 0.5652
+       - 31.395 / 31.366
+       - 75.106 / 75.107
+       - 0.2488 / 0.2488
+       - 37.384 / 37.383
+     * - ss, 1.08 V, 85 C
+       - 170,548 / 158,554
+       - 36,619 / 33,129
+       - 209 / 165
+       - 0.5435 / 0.5435
+       - 29.197 / 29.187
+       - 75.061 / 75.061
+       - 0.2490 / 0.2489
+       - 37.343 / 37.344
+     * - ss, 1.08 V, -20 C
+       - 171,469 / 167,392
+       - 37,061 / 33,828
+       - 206 / 170
+       - 0.5217 / 0.5652
+       - 17.709 / 17.683
+       - 75.066 / 75.069
+       - 0.2491 / 0.2491
+       - 37.349 / 37.349
+
+  The runs before the change are of revision 2cfdf39. No run flips Q or decides wrongly.
+  The time points fall by 7 to 10 % and the iterations by 2 to 7 %. The seconds come from
+  a machine shared with other work (load 5 to 10 on 8 cores), so they show no more than a
+  trend. A second pair at tt, started together, took 229 s before and 177 s after with
+  the same iterations as above, which puts an iteration at 0.99 ms against 1.23 ms. At ss, 1.08 V, -20 C the short window
+  counts two ones more, because the two bitstreams part and x1 ends the window 0.30 V
+  (two decisions' worth) lower relative to its start. The fitted steps give the same
+  long-run density, 0.5500, for both.
 
 Layout
 ------

@@ -58,7 +58,7 @@ layout; the others name their run or are from the schematic.
        phi1d overlap phi2, so bottom-plate sampling is lost.
      - minor
      - The gap is measured from the delayed phase falling to the other phase rising, and
-       the NOR loop takes each phase's release after the other's delayed complement.
+       the latch takes each phase's release after the other's delayed complement.
      - clkgen bench at every corner (rows clock_gap, clock_gap_max, clock_lag), and at six
        crossings outside CI (Crossing corners).
    * - R6

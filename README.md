@@ -35,9 +35,9 @@ gives the SNDR and noise rows. The datasheet is doc/datasheet.rst.
 | core | cells/core.spice | bias (cells/bias.spice) and the first-integrator op-amp (cells/ota.spice) |
 | ota2 | cells/ota2.spice | second-integrator op-amp with its own nulling-resistor ratio |
 | comparator | cells/comparator.spice | StrongARM latch, output buffers, NAND SR latch, input RC filters |
-| clkgen | cells/clkgen.spice | NOR non-overlap loop with rppd/MIM delays and switch drivers |
+| clkgen | cells/clkgen.spice | NAND non-overlap latch with rppd/MIM delays and switch drivers (46 MOS) |
 | tgate | cells/tgate.spice | transmission gate, one size for every switch |
-| dacsel | cells/dacsel.spice | reference-switch enables from Q during φ2d |
+| dacsel | cells/dacsel.spice | one set of reference-switch enables for both DACs, from Q during φ2d (16 MOS) |
 | int1, int2, meissa_analog | cells/ | composites: the two integrators and the modulator |
 | core, drawn | layout/core.tcl | Magic script that draws core from the kit's device generators (make layout) |
 | meissa_ctrl | rtl/meissa_ctrl.sv | reset synchroniser, trim register (code 8 at reset), retiming of Q into dout |
@@ -198,7 +198,11 @@ and a half hours, beyond CI's 120 minutes, and on this machine it has come to 85
 run) and the ota and ota2 benches judging both reference bits. The dc run and the whole of CI miss the plan's
 budgets, which stays open in signoff/pending as run_time. The time is the evaluation of
 the PSP models over about 2,900 Newton iterations a clock cycle at reltol 1e-4, which
-the latch needs (Modulator transient settings).
+the latch needs (Modulator transient settings). The leaner clkgen and dacsel took 24 of
+the deck's 203 kit MOS and two switching events a clock edge out, which cut the time
+points of 64-cycle study runs by 7 to 10 % and their iterations by 2 to 7 % (Design
+notes, Fewer devices and edges in the clock generator and dacsel). The figures in this
+section come from runs made before that change.
 
 ## Simulation notes
 
