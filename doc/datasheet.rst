@@ -174,7 +174,7 @@ meissa_analog:
    * - Q
      - output
      - digital, VDD
-     - meissa_ctrl's q. Q changes shortly after LAT rises, which clkgen raises about 21 ns
+     - meissa_ctrl's q. Q changes shortly after LAT rises, which clkgen raises about 23 ns
        after the rising edge of CLK at tt, and holds until the next decision.
 
 meissa_ctrl:

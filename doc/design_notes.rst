@@ -123,12 +123,11 @@ Gap measured from the delayed phase
   P2DB), and the clkgen bench prints both gaps and both lags at every corner. The first
   circuit gave gaps of 6.9 to 13.9 ns and lags of 3.4 to 6.4 ns.
 
-Fewer devices and edges in the clock generator and dacsel
+Fewer devices in the clock generator and dacsel
   The modulator transients spend about 92 % of their time evaluating the PSP models, once
-  for every MOS at every Newton iteration, and every separate switching event in a clock
-  costs a cluster of 20 to 30 time points. clkgen (54 MOS) and dacsel (32 MOS) held
-  devices and stages that did no work of their own, so both were thinned without changing
-  what they do.
+  for every MOS at every Newton iteration. clkgen (54 MOS) and dacsel (32 MOS) held
+  devices that did no work of their own, and both were thinned without changing what
+  they do.
 
   dacsel made the enables of int1's and int2's reference switches twice from the same
   inputs. It now makes one set (RP, RPB, RN, RNB) that closes the switches of both DACs.
@@ -138,13 +137,25 @@ Fewer devices and edges in the clock generator and dacsel
   0.14 ns (RPB, RNB) after P2D, against 0.27 and 0.15 ns before. dacsel has 16 MOS.
 
   clkgen's NOR latch took the other phase's delayed complement through an inverter (F1,
-  F2), and each non-overlap delay was two rppd/MIM stages with an inverter between them.
-  The latch is now a NAND of CK (CKB) and P2DB (P1DB) itself, which is the old function
-  with one inversion less, so a phase is still released only once both devices of the
-  other phase's delayed switches are off. Each non-overlap delay is now one stage of the
-  same 50 kOhm and twice the MIM (about 0.2 pF), which drops the middle inverter and its
-  switching event. The delays still come mostly from rppd and MIM. The lag stages, the
-  drivers and LAT are as before, and clkgen has 46 MOS.
+  F2), and a further inverter (C1, E1) buffered the latch into the first rppd/MIM stage.
+  The latch is now a NAND of CK (CKB) and P2DB (P1DB) itself, the old function with one
+  inversion less, so a phase is still released only once both devices of the other
+  phase's delayed switches are off. Each NAND drives the first RC stage itself and is
+  sized like the buffer it replaces (Ron small against the 50 kOhm). The two RC stages of
+  each non-overlap delay, the lag stages, the drivers and LAT are as before. clkgen has
+  46 MOS.
+
+  We first also merged each delay's two RC stages into one of the same 50 kOhm and twice
+  the MIM. That removes the middle inverter and its switching event, which in 64-cycle
+  runs cut the time points by 7 to 10 %, but the squaring inverter then sees an edge half
+  as steep. In the comparator bench at the crossing ff_wcs_1p32V_m20C (Crossing corners),
+  Q then changed while LAT was high in two of the four cycles at +-1 mV. ngspice had taken
+  a 2.4 ns step on the slow RC edge, and within the next 0.2 ns OUTP and OUTN swapped by
+  1 V with the latch's tail fully on, which no device can do. An inverter after the
+  squaring inverter, to give the drivers a steep edge, passed that bench but brought the
+  same kind of flip into the modulator runs (14 at tt and 21 at ff in 64 cycles, each
+  shortly before LAT's fall). A row that the solver can lose cannot be signed off, so the
+  two-stage delays stay, and a comment in the cell says why.
 
   The clkgen bench (``signoff sim``, schematic) before and after:
 
@@ -157,37 +168,32 @@ Fewer devices and edges in the clock generator and dacsel
        - Lag, smallest (ns)
        - clkgen power (uW)
      * - tt, 1.20 V, 25 C
-       - 9.07 / 8.45
-       - 9.33 / 8.77
-       - 4.37 / 4.40
-       - 0.298 / 0.285
+       - 9.07 / 8.96
+       - 9.33 / 9.21
+       - 4.37 / 4.37
+       - 0.298 / 0.296
      * - ss, 1.08 V, 85 C
-       - 12.47 / 11.18
-       - 12.91 / 11.73
-       - 5.88 / 5.93
-       - 0.235 / 0.226
+       - 12.47 / 12.27
+       - 12.91 / 12.70
+       - 5.88 / 5.88
+       - 0.235 / 0.233
      * - ss, 1.08 V, -20 C
-       - 13.34 / 11.68
-       - 13.87 / 12.41
-       - 6.35 / 6.41
-       - 0.226 / 0.218
+       - 13.34 / 13.14
+       - 13.87 / 13.67
+       - 6.35 / 6.35
+       - 0.226 / 0.224
      * - ff, 1.32 V, -20 C
-       - 6.88 / 6.51
-       - 7.03 / 6.71
-       - 3.37 / 3.38
-       - 0.407 / 0.385
+       - 6.88 / 6.80
+       - 7.03 / 6.96
+       - 3.37 / 3.37
+       - 0.407 / 0.405
 
-  The gap now spreads 1.91:1 over the corners (2.02:1 before). The dacsel bench gives no
-  wrong enable and no overlap of the references at the four corners, and the comparator
-  bench at tt gives no wrong decision or hold error and a decision time of 0.949 ns
-  (0.941 ns before). LAT now rises 20.7 ns after CLK at tt (22.7 ns before).
-
-  One RC stage gives the squaring inverter an input half as steep, so P1, P2 and LAT
-  switch more slowly: P1 rises in 0.45 ns (10 to 90 %) at tt and 0.79 ns at ss, 1.08 V,
-  -20 C, against 0.33 and 0.59 ns, and LAT in 0.53 and 0.90 ns against 0.38 and 0.67 ns.
-  The delayed phases keep their edges (P1D 0.31 and 0.54 ns), and P1B and P2B switch in
-  0.2 ns or less. These edges come from a run of the dacsel bench's circuit at both
-  corners outside CI.
+  The dacsel bench gives no wrong enable and no overlap of the references at the four
+  corners. The comparator bench gives no wrong decision and no hold error at the four
+  corners, with decision times of 0.940 ns at tt (0.941 ns before) and 0.593 to 1.88 ns
+  over the corners. The three benches at the six crossings of Crossing corners
+  (outside CI, schematic) give no miss, with gaps of 7.56 to 10.69 ns and lags of 3.72 to
+  5.12 ns.
 
   64-cycle runs of ``benches/settings_study.py --settings r4trapkr --vin 0.03`` (schematic
   leaves, meissa_ctrl acting) before and after, with the decisions from the 17th judged:
@@ -205,49 +211,53 @@ Fewer devices and edges in the clock generator and dacsel
        - x2 over x1
        - x2 step a bit (mV)
      * - tt, 1.20 V, 25 C
-       - 185,418 / 179,705
-       - 38,380 / 35,522
-       - 214 / 145
+       - 185,418 / 182,508
+       - 38,380 / 37,993
+       - 214 / 197
        - 0.5435 / 0.5435
-       - 29.586 / 29.582
-       - 75.085 / 75.086
-       - 0.2489 / 0.2487
-       - 37.364 / 37.360
+       - 29.586 / 29.589
+       - 75.085 / 75.085
+       - 0.2489 / 0.2489
+       - 37.364 / 37.362
      * - ff, 1.32 V, -20 C
-       - 196,100 / 181,848
-       - 39,877 / 36,933
-       - 244 / 157
+       - 196,100 / 186,202
+       - 39,877 / 40,043
+       - 244 / 191
        - 0.5652 / 0.5652
-       - 31.395 / 31.366
-       - 75.106 / 75.107
+       - 31.395 / 31.382
+       - 75.106 / 75.108
        - 0.2488 / 0.2488
-       - 37.384 / 37.383
+       - 37.384 / 37.390
      * - ss, 1.08 V, 85 C
-       - 170,548 / 158,554
-       - 36,619 / 33,129
-       - 209 / 165
+       - 170,548 / 163,471
+       - 36,619 / 35,550
+       - 209 / 164
        - 0.5435 / 0.5435
-       - 29.197 / 29.187
-       - 75.061 / 75.061
-       - 0.2490 / 0.2489
+       - 29.197 / 29.204
+       - 75.061 / 75.060
+       - 0.2490 / 0.2490
        - 37.343 / 37.344
      * - ss, 1.08 V, -20 C
-       - 171,469 / 167,392
-       - 37,061 / 33,828
+       - 171,469 / 171,699
+       - 37,061 / 36,698
        - 206 / 170
        - 0.5217 / 0.5652
-       - 17.709 / 17.683
-       - 75.066 / 75.069
+       - 17.709 / 17.696
+       - 75.066 / 75.066
        - 0.2491 / 0.2491
-       - 37.349 / 37.349
+       - 37.349 / 37.351
 
-  The runs before the change are of revision 2cfdf39. No run flips Q or decides wrongly.
-  The time points fall by 7 to 10 % and the iterations by 2 to 7 %. The seconds come from
-  a machine shared with other work (load 5 to 10 on 8 cores), so they show no more than a
-  trend. A second pair at tt, started together, took 229 s before and 177 s after with
-  the same iterations as above, which puts an iteration at 0.99 ms against 1.23 ms. At ss, 1.08 V, -20 C the short window
-  counts two ones more, because the two bitstreams part and x1 ends the window 0.30 V
-  (two decisions' worth) lower relative to its start. The fitted steps give the same
+  The runs before the change are of revision 2cfdf39. No run flips Q or decides wrongly,
+  and power and the fitted steps agree. The iterations change by -5.0 to +0.1 % and the
+  time points by -2.9 to +0.4 %, because the switching events are the same. The gain is
+  in the cost of an iteration, as the deck holds 179 kit MOS instead of 203. The seconds
+  come from a machine shared with other work (load 5 to 12 on 8 cores) and show no more
+  than a trend. A second pair at tt, started together, took 190 s before and 157 s after
+  with the same iterations as above, which puts an iteration at 0.86 ms against 1.02 ms.
+
+  At ss, 1.08 V, -20 C the short window counts two ones more. The two bitstreams part,
+  and x1 rises by 0.195 V over the window before the change and falls by 0.105 V after
+  it, which accounts for the two decisions (0.15 V each). The fitted steps give the same
   long-run density, 0.5500, for both.
 
 Layout

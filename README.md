@@ -199,10 +199,10 @@ run) and the ota and ota2 benches judging both reference bits. The dc run and th
 budgets, which stays open in signoff/pending as run_time. The time is the evaluation of
 the PSP models over about 2,900 Newton iterations a clock cycle at reltol 1e-4, which
 the latch needs (Modulator transient settings). The leaner clkgen and dacsel took 24 of
-the deck's 203 kit MOS and two switching events a clock edge out, which cut the time
-points of 64-cycle study runs by 7 to 10 % and their iterations by 2 to 7 % (Design
-notes, Fewer devices and edges in the clock generator and dacsel). The figures in this
-section come from runs made before that change.
+the deck's 203 kit MOS out, which made an iteration about 16 % cheaper in a pair of
+64-cycle study runs at tt started together (Design notes, Fewer devices in the clock
+generator and dacsel). The other figures in this section come from runs made before that
+change.
 
 ## Simulation notes
 
