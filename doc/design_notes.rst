@@ -155,7 +155,10 @@ Fewer devices in the clock generator and dacsel
   squaring inverter, to give the drivers a steep edge, passed that bench but brought the
   same kind of flip into the modulator runs (14 at tt and 21 at ff in 64 cycles, each
   shortly before LAT's fall). A row that the solver can lose cannot be signed off, so the
-  two-stage delays stay, and a comment in the cell says why.
+  two-stage delays stay, and a comment in the cell says why. These flips are the ones of
+  Latch decided by the solver's step, and the merge was not tried again once the
+  comparator's outputs were slowed. The figures below are of the comparator before
+  that change.
 
   The clkgen bench (``signoff sim``, schematic) before and after:
 
