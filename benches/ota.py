@@ -280,6 +280,29 @@ def level_values(log):
     return [{name: found[name][index] for name in names} for index in range(len(LEVELS))]
 
 
+def pole_load(op, rc, frequency, admittance, ugf):
+    """The load and the load pole read at 100 kHz, at the unity-gain frequency and at the pole.
+
+    The switches in series with the sampling capacitors make the load's capacitance
+    fall and its conductance rise between 100 kHz and the load pole, so the pole is
+    found with the load read at it (measure.load_pole).  The pole recomputed with the load read at the unity-gain
+    frequency is the one that gives the output stage's phase lag there.  The
+    readings at 100 kHz and at the unity-gain frequency are returned first, and
+    a ValueError with them if the pole itself is not found.
+    """
+    arguments = (op["gm6"], rc, op["cc"], op["c1"])
+    _, capacitance = measure.load_reading(frequency, admittance, 1e5)
+    zero, pole_100k, _ = measure.pole_zero(*arguments, capacitance)
+    conductance_ugf, capacitance_ugf = measure.load_reading(frequency, admittance, ugf)
+    _, pole_ugf, _ = measure.pole_zero(*arguments, capacitance_ugf, conductance_ugf)
+    reading = dict(capacitance_100k=capacitance, pole_100k=pole_100k, zero=zero, pole_ugf=pole_ugf)
+    try:
+        found = measure.load_pole(*arguments, frequency, admittance)
+    except ValueError as error:
+        return reading, str(error)
+    return dict(reading, **found), None
+
+
 def enables(reference, vdd):
     """Gate levels of the two reference switches with the one to reference on."""
     on = reference == "VREFP"
@@ -309,6 +332,7 @@ def main():
     _, log = spice.run(DECK.format(**common), amplifier)
     noise = measure.noise_total(log)
     figures = {}
+    unsettled = {}
     for (name, (shift, _)), op in zip(LEVELS.items(), level_values(log)):
         # A failed operating point can land on a railed or dead state: refuse it.
         target = VCM + shift
@@ -325,9 +349,8 @@ def main():
         loop = gain * data["v(sum)"] / data["v(out)"]
         ugf, pm = measure.ugf_pm(frequency, gain)
         loop_ugf, loop_pm = measure.ugf_pm(frequency, loop)
-        load = at(frequency, data["i(vload)"] / (2j * np.pi * frequency * data["v(out)"]), 1e5).real
         rc = 1.0 / op["gds9"]
-        zero, pole, ratio = measure.pole_zero(op["gm6"], rc, op["cc"], op["c1"], load)
+        admittance = data["i(vload)"] / data["v(out)"]
 
         # follower with VDD ripple
         ripple = read_ac(spice.workdir(amplifier) / f"psrr_{name}.txt")
@@ -338,28 +361,53 @@ def main():
             psrr_100k_db=measure.psrr_db(at(ripple["frequency"], ripple["v(out)"], 1e5)),
             # headroom rule: VDD >= Vsg6 + Vsg9 + Vds(sink) + 50 mV, read as the sink's spare Vds
             headroom_mv=(op["vds8"] - op["vdsat8"] - 0.05) * 1e3,
-            supply_ua=op["supply"] * 1e6, load_pf=load * 1e12, cc_pf=op["cc"] * 1e12, c1_pf=op["c1"] * 1e12,
-            cc_over_cl=op["cc"] / load, rc_kohm=rc / 1e3, gm6_us=op["gm6"] * 1e6,
-            rc_gm6=rc * op["gm6"], fz_mhz=zero / 1e6, fp2_mhz=pole / 1e6, pz_ratio=ratio)
+            supply_ua=op["supply"] * 1e6, cc_pf=op["cc"] * 1e12, c1_pf=op["c1"] * 1e12,
+            rc_kohm=rc / 1e3, gm6_us=op["gm6"] * 1e6, rc_gm6=rc * op["gm6"])
+
+        # the load and the load pole, read at 100 kHz and at the pole
+        try:
+            load, error = pole_load(op, rc, frequency, admittance, ugf)
+        except ValueError as garbled:
+            raise SystemExit(f"load at {name}: {garbled}")
+        figures[name].update(load_100k_pf=load["capacitance_100k"] * 1e12, fz_mhz=load["zero"] / 1e6,
+                             fp2_100k_mhz=load["pole_100k"] / 1e6, fp2_ugf_mhz=load["pole_ugf"] / 1e6)
+        if error:
+            unsettled[name] = error
+            continue
+        figures[name].update(
+            load_pf=load["capacitance"] * 1e12, load_us=load["conductance"] * 1e6,
+            cc_over_cl=op["cc"] / load["capacitance"], fp2_mhz=load["pole"] / 1e6, pz_ratio=load["ratio"])
 
     print(f"code = {code}")
     print("noise: an estimate from .noise, input-referred, output at VCM, 0.5 to 250 Hz")
     print(f"noise_uvrms = {noise * 1e6:.3f}")
     sides = dict(ugf_mhz="min", pm_deg="min", loop_ugf_mhz="min", loop_pm_deg="min", a0_db="min",
-                 psrr_1k_db="min", psrr_100k_db="min", headroom_mv="min", load_pf="min",
-                 cc_over_cl="max", pz_ratio="ratio")
+                 psrr_1k_db="min", psrr_100k_db="min", headroom_mv="min", load_100k_pf="min")
+    if not unsettled:
+        sides.update(load_pf="min", cc_over_cl="max", pz_ratio="ratio")
     for figure, side in sides.items():
         per_level = {name: values[figure] for name, values in figures.items()}
         level, value = measure.worst(per_level, side)
         print(f"{figure} = {value:.4f}")
         for name in LEVELS:
             print(f"{figure}_{name} = {per_level[name]:.4f}")
+    # current from VDD into the op-amp's own branches; its bias diode is fed by the bias block
+    print(f"supply_ua = {figures['mid']['supply_ua']:.4f}")
+    for figure in ("supply_ua", "cc_pf", "c1_pf", "rc_kohm", "gm6_us", "rc_gm6", "fz_mhz", "fp2_100k_mhz",
+                   "fp2_ugf_mhz"):
+        for name in LEVELS:
+            print(f"{figure}_{name} = {figures[name][figure]:.4f}")
+
+    # Without the load pole at every level the pole-zero and Cc/CL figures are left out,
+    # so that their rows fail, while the figures of the AC runs still print.
+    if unsettled:
+        for name, error in unsettled.items():
+            print(f"load pole at {name}: {error}", file=sys.stderr)
+        return
     ratios = [values["pz_ratio"] for values in figures.values()]
     print(f"pz_ratio_min = {min(ratios):.4f}")
     print(f"pz_ratio_max = {max(ratios):.4f}")
-    # current from VDD into the op-amp's own branches; its bias diode is fed by the bias block
-    print(f"supply_ua = {figures['mid']['supply_ua']:.4f}")
-    for figure in ("supply_ua", "cc_pf", "c1_pf", "rc_kohm", "gm6_us", "rc_gm6", "fz_mhz", "fp2_mhz"):
+    for figure in ("load_us", "fp2_mhz"):
         for name in LEVELS:
             print(f"{figure}_{name} = {figures[name][figure]:.4f}")
 

@@ -540,20 +540,97 @@ def mos_fingers(text, cell, model, gate, end, other_end):
     return names
 
 
-def pole_zero(gm6, rc, cc, c1, cl):
+def pole_zero(gm6, rc, cc, c1, cl, gl=0.0):
     """Nulling-resistor zero, load pole and their ratio for a two-stage Miller op-amp.
 
-    The zero sits at 1 / (2 pi Cc (Rc - 1/gm6)) and the load pole at
-    gm6 Cc / (2 pi (C1 CL + Cc (C1 + CL))), both in Hz.  An Rc at or below
-    1/gm6 puts the zero in the right half plane and raises.
+    The zero sits at 1 / (2 pi Cc (Rc - 1/gm6)) and the load pole at a1 / (2 pi a2),
+    both in Hz, from the s and s^2 terms of the two-node determinant:
+    a1 = gm6 Cc + GL (C1 + Cc) and a2 = C1 CL + Cc (C1 + CL) + Rc Cc GL C1, where GL
+    is the load's conductance (0 for a plain capacitor, which leaves
+    gm6 Cc / (2 pi (C1 CL + Cc (C1 + CL)))).  The first stage's output conductance
+    is left out.  An Rc at or below 1/gm6 puts the zero in the right half plane
+    and raises.
     """
     gm6, rc, cc, c1, cl = (positive(value, name) for value, name in
                            ((gm6, "gm6"), (rc, "rc"), (cc, "cc"), (c1, "c1"), (cl, "cl")))
+    if not (is_number(gl) and math.isfinite(gl) and gl >= 0):
+        raise ValueError(f"gl must be a finite conductance of at least 0, got {gl!r}")
     if rc * gm6 <= 1.0:
         raise ValueError(f"Rc gm6 = {rc * gm6:.3g} puts the zero in the right half plane")
     zero = 1.0 / (2.0 * math.pi * cc * (rc - 1.0 / gm6))
-    pole = gm6 * cc / (2.0 * math.pi * (c1 * cl + cc * (c1 + cl)))
+    pole = (gm6 * cc + gl * (c1 + cc)) / (2.0 * math.pi * (c1 * cl + cc * (c1 + cl) + rc * cc * gl * c1))
     return zero, pole, zero / pole
+
+
+def load_reading(frequency, admittance, target):
+    """Conductance (S) and capacitance (F) of a load admittance at one frequency of its sweep.
+
+    G = Re Y and C = Im Y / (2 pi f) are interpolated in log f.  A target outside
+    the sweep, a capacitance at or below zero, or a conductance below zero beyond
+    the solver's rounding raises.
+    """
+    frequency = finite_vector(frequency, "frequency")
+    admittance = np.asarray(admittance, dtype=complex)
+    if admittance.shape != frequency.shape or not np.all(np.isfinite(admittance)):
+        raise ValueError(f"admittance: expected {frequency.size} finite values beside the frequencies")
+    if frequency.size < 2 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must be at least two positive, rising points")
+    target = positive(target, "target frequency")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise ValueError(f"{target:.4g} Hz lies outside the sweep, {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    conductance = float(np.interp(np.log(target), np.log(frequency), admittance.real))
+    capacitance = float(np.interp(np.log(target), np.log(frequency), admittance.imag / (2 * math.pi * frequency)))
+    if capacitance <= 0:
+        raise ValueError(f"load capacitance {capacitance:.4g} F at {target:.4g} Hz is not positive")
+    if conductance < -1e-6 * 2 * math.pi * target * capacitance:
+        raise ValueError(f"load conductance {conductance:.4g} S at {target:.4g} Hz is negative")
+    return max(conductance, 0.0), capacitance
+
+
+def load_pole(gm6, rc, cc, c1, frequency, admittance, tolerance=1e-6, limit=60):
+    """Zero and load pole with the load read at the pole itself.
+
+    The pole recomputed (pole_zero) from the load's conductance and capacitance
+    read at a frequency lies above that frequency low in the sweep.  The load
+    pole is the lowest frequency of the sweep where the two meet: it is
+    bracketed between two sweep points and then bisected in log f until the
+    bracket is narrower than tolerance, relative.  Plain iteration from below
+    converges to the same point, but creeps where a series resistor's corner
+    lies near it.  No meeting point in the sweep, or a bracket still too wide
+    after limit steps, raises.  Returns zero, pole, ratio, and the load's
+    conductance and capacitance at the pole.
+    """
+    tolerance = positive(tolerance, "tolerance")
+    limit = whole(limit, "limit", 1)
+
+    def excess(frequency_hz):
+        conductance, capacitance = load_reading(frequency, admittance, frequency_hz)
+        return math.log(pole_zero(gm6, rc, cc, c1, capacitance, conductance)[1] / frequency_hz)
+
+    sweep = finite_vector(frequency, "frequency")
+    below = None
+    for point in sweep:
+        if excess(point) > 0:
+            below = point
+        elif below is not None:
+            above = point
+            break
+    else:
+        where = "above" if below is not None else "below"
+        raise ValueError(f"the load pole lies {where} the sweep, {sweep[0]:.4g} to {sweep[-1]:.4g} Hz")
+
+    for _ in range(limit):
+        if above / below - 1 <= tolerance:
+            pole = math.sqrt(below * above)
+            conductance, capacitance = load_reading(frequency, admittance, pole)
+            zero, pole, ratio = pole_zero(gm6, rc, cc, c1, capacitance, conductance)
+            return dict(zero=zero, pole=pole, ratio=ratio, conductance=conductance, capacitance=capacitance)
+        middle = math.sqrt(below * above)
+        if excess(middle) > 0:
+            below = middle
+        else:
+            above = middle
+    raise ValueError(f"load pole did not settle in {limit} steps: between {below:.6g} and {above:.6g} Hz")
 
 
 def worst(values, side):

@@ -2,7 +2,9 @@ import math
 
 import pytest
 
-from meissa.measure import instances_between, noise_total, pole_zero, subckt_lines, worst
+import numpy as np
+
+from meissa.measure import instances_between, load_pole, load_reading, noise_total, pole_zero, subckt_lines, worst
 
 NETLIST = """* two cells
 .subckt other VDD VSS OUT NC
@@ -121,3 +123,124 @@ def test_noise_total_reads_the_log():
 def test_noise_total_refuses(log):
     with pytest.raises(ValueError):
         noise_total(log)
+
+
+# load read at the load pole
+
+def rc_load(c0, cb, rb, frequency):
+    """Admittance of c0 in parallel with cb behind rb."""
+    s = 2j * math.pi * frequency
+    return s * c0 + s * cb / (1 + s * rb * cb)
+
+
+GM6, CC, C1, C0, CB = 150e-6, 0.4e-12, 0.4e-12, 1.5e-12, 1e-12
+SWEEP = np.logspace(4, 9, 1001)
+
+
+def settled_rc_load(rc=60e3):
+    # With rb = 1/(w cb) at the pole, the load there is c0 + cb/2 with w cb/2 of
+    # conductance, and the pole is the root of a quadratic in w.
+    cl = C0 + CB / 2
+    a = rc * CC * C1 * CB / 2
+    b = C1 * cl + CC * (C1 + cl) - CB / 2 * (C1 + CC)
+    omega = (-b + math.sqrt(b * b + 4 * a * GM6 * CC)) / (2 * a)
+    return omega, 1 / (omega * CB)
+
+
+def test_pole_zero_with_load_conductance():
+    gl = 40e-6
+    _, pole, _ = pole_zero(GM6, 60e3, CC, C1, 1.8e-12, gl)
+    a1 = GM6 * CC + gl * (C1 + CC)
+    a2 = C1 * 1.8e-12 + CC * (C1 + 1.8e-12) + 60e3 * CC * gl * C1
+    assert pole == pytest.approx(a1 / (2 * math.pi * a2), rel=1e-12)
+    assert pole == pytest.approx(7.380e6, rel=1e-3)
+    # without the conductance it is the plain capacitor's pole, 6.0 MHz
+    _, plain, _ = pole_zero(GM6, 60e3, CC, C1, 1.8e-12)
+    assert plain == pytest.approx(GM6 * CC / (2 * math.pi * (C1 * 1.8e-12 + CC * (C1 + 1.8e-12))), rel=1e-12)
+    assert plain == pytest.approx(5.968e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("gl", [-1e-6, math.nan, None, "1e-6"])
+def test_pole_zero_refuses_bad_conductance(gl):
+    with pytest.raises(ValueError):
+        pole_zero(GM6, 60e3, CC, C1, 1.8e-12, gl)
+
+
+def test_load_reading_of_an_rc_load():
+    rb = 10e3
+    frequency = 1 / (2 * math.pi * rb * CB)
+    conductance, capacitance = load_reading(SWEEP, rc_load(C0, CB, rb, SWEEP), frequency)
+    assert capacitance == pytest.approx(C0 + CB / 2, rel=1e-4)
+    assert conductance == pytest.approx(1 / (2 * rb), rel=1e-4)
+    assert load_reading(SWEEP, rc_load(C0, CB, rb, SWEEP), 1e4) == pytest.approx((0.0, C0 + CB), rel=1e-4, abs=1e-9)
+
+
+def test_load_pole_of_an_rc_load_above_its_corner():
+    omega, rb = settled_rc_load()
+    found = load_pole(GM6, 60e3, CC, C1, SWEEP, rc_load(C0, CB, rb, SWEEP))
+    assert found["pole"] == pytest.approx(omega / (2 * math.pi), rel=1e-4)
+    assert found["pole"] == pytest.approx(6.176e6, rel=1e-3)
+    assert found["capacitance"] == pytest.approx(C0 + CB / 2, rel=1e-4)
+    assert found["conductance"] == pytest.approx(omega * CB / 2, rel=1e-4)
+    zero = 1 / (2 * math.pi * CC * (60e3 - 1 / GM6))
+    assert found["zero"] == pytest.approx(zero, rel=1e-12)
+    assert found["ratio"] == pytest.approx(zero / found["pole"], rel=1e-12)
+    # the 100 kHz reading sees all of cb and puts the pole lower
+    _, low, _ = pole_zero(GM6, 60e3, CC, C1, C0 + CB)
+    assert low == pytest.approx(GM6 * CC / (2 * math.pi * 2.16e-24), rel=1e-12)
+    assert found["pole"] / low == pytest.approx(1.397, rel=1e-3)
+
+
+def test_load_pole_of_a_plain_capacitor():
+    found = load_pole(GM6, 60e3, CC, C1, SWEEP, rc_load(1.8e-12, 0.0, 1.0, SWEEP))
+    assert found["pole"] == pytest.approx(pole_zero(GM6, 60e3, CC, C1, 1.8e-12)[1], rel=1e-6)
+    assert found["capacitance"] == pytest.approx(1.8e-12, rel=1e-9)
+    assert found["conductance"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_load_pole_is_the_lowest_meeting_point():
+    # a conductance bump near 30 MHz lifts the recomputed pole above f there, so a
+    # second and third meeting point lie beyond the plain capacitor's pole
+    bump = 1e-3 * np.exp(-np.log(SWEEP / 30e6) ** 2 / (2 * 0.1 ** 2))
+    found = load_pole(GM6, 60e3, CC, C1, SWEEP, rc_load(1.8e-12, 0.0, 1.0, SWEEP) + bump)
+    assert found["pole"] == pytest.approx(pole_zero(GM6, 60e3, CC, C1, 1.8e-12)[1], rel=1e-6)
+
+
+def test_load_pole_that_does_not_settle_fails():
+    omega, rb = settled_rc_load()
+    with pytest.raises(ValueError, match="did not settle"):
+        load_pole(GM6, 60e3, CC, C1, SWEEP, rc_load(C0, CB, rb, SWEEP), limit=2)
+
+
+def test_load_pole_above_a_short_sweep_fails():
+    short = SWEEP[SWEEP <= 1e6]
+    with pytest.raises(ValueError, match="above the sweep"):
+        load_pole(GM6, 60e3, CC, C1, short, rc_load(1.8e-12, 0.0, 1.0, short))
+
+
+def garbled_loads():
+    good = rc_load(C0, CB, 10e3, SWEEP)
+    nan = good.copy()
+    nan[500] = complex(math.nan, 0)
+    return [
+        (SWEEP, -good),                                # sign swapped: negative capacitance
+        (SWEEP, -good.real + 1j * good.imag),          # negative conductance
+        (SWEEP, nan),
+        (SWEEP, good[:-1]),
+        (SWEEP[::-1], good[::-1]),                     # falling frequencies
+        (SWEEP[:1], good[:1]),
+    ]
+
+
+@pytest.mark.parametrize("frequency, admittance", garbled_loads())
+def test_garbled_load_fails(frequency, admittance):
+    with pytest.raises(ValueError):
+        load_reading(frequency, admittance, 1e6)
+    with pytest.raises(ValueError):
+        load_pole(GM6, 60e3, CC, C1, frequency, admittance)
+
+
+@pytest.mark.parametrize("target", [2e9, 1e3, 0.0, math.nan])
+def test_load_reading_outside_the_sweep_fails(target):
+    with pytest.raises(ValueError):
+        load_reading(SWEEP, rc_load(C0, CB, 10e3, SWEEP), target)

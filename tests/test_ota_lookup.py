@@ -1,6 +1,7 @@
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -110,3 +111,54 @@ X4 IB1 IB1 VSS VSS sg13_lv_nmos w=4u l=16u
     assert mos_fingers(netlist, "core", "nmos", "xbias_pcas", "xbias_pbias", "xbias_p3") == []
     with pytest.raises(ValueError):
         mos_fingers(netlist, "bias", "pmos", "xbias_pcas", "xbias_pbias", "xbias_p3")
+
+
+# the load read at the load pole
+
+SWEEP = np.logspace(2, 9, 1401)
+OPERATING = dict(gm6=150e-6, cc=0.4e-12, c1=0.4e-12)
+
+
+def rc_load(c0, cb, rb):
+    s = 2j * np.pi * SWEEP
+    return s * c0 + s * cb / (1 + s * rb * cb)
+
+
+def test_pole_load_reads_the_rc_load_at_its_pole():
+    # 1.5 pF beside 1 pF behind the resistor that puts its corner at the pole (see test_compensation)
+    a = 60e3 * 0.4e-12 * 0.4e-12 * 0.5e-12
+    b = 0.4e-12 * 2e-12 + 0.4e-12 * 2.4e-12 - 0.5e-12 * 0.8e-12
+    omega = (-b + np.sqrt(b * b + 4 * a * 150e-6 * 0.4e-12)) / (2 * a)
+    assert omega / (2 * np.pi) == pytest.approx(6.176e6, rel=1e-3)
+    load, error = ota.pole_load(OPERATING, 60e3, SWEEP, rc_load(1.5e-12, 1e-12, 1 / (omega * 1e-12)), 3e6)
+    assert error is None
+    assert load["capacitance_100k"] == pytest.approx(2.5e-12, rel=1e-4)
+    assert load["capacitance"] == pytest.approx(2e-12, rel=1e-4)
+    assert load["conductance"] == pytest.approx(omega * 0.5e-12, rel=1e-4)
+    assert load["pole"] == pytest.approx(omega / (2 * np.pi), rel=1e-4)
+    assert load["pole_100k"] < load["pole_ugf"] < load["pole"]
+
+
+def test_pole_load_that_is_not_found_is_reported():
+    short = SWEEP[SWEEP <= 4e6]
+    load, error = ota.pole_load(OPERATING, 60e3, short, 2j * np.pi * short * 1.8e-12, 3e6)
+    assert "above the sweep" in error
+    assert "pole" not in load and load["capacitance_100k"] == pytest.approx(1.8e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("admittance", [-rc_load(1.5e-12, 1e-12, 10e3), np.full(SWEEP.size, np.nan + 0j)])
+def test_pole_load_refuses_garbled_data(admittance):
+    with pytest.raises(ValueError):
+        ota.pole_load(OPERATING, 60e3, SWEEP, admittance, 3e6)
+
+
+@pytest.mark.parametrize("text", [
+    "frequency v(out) v(out) i(vload)\n1e2 1 0 1e-9\n",           # a vector with one column
+    "frequency v(out) v(out)\n1e2 1 0\n2e2 1\n",                   # a short row
+    "frequency v(out) v(out)\n1e2 1 x\n",                          # not a number
+])
+def test_read_ac_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "ac_mid.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        ota.read_ac(path)
