@@ -12,8 +12,8 @@ sys.path.insert(0, BENCHES)
 from meissa import measure, production, spice  # noqa: E402
 from ota import VCM, read_ac  # noqa: E402
 
-# 2.14 pF at tt, the integrating-phase load that the ota bench prints as load_pf (the
-# op-amp's own input capacitance on the summing node included)
+# 2.14 pF at tt, the integrating-phase load at 100 kHz that the ota bench prints as
+# load_100k_pf (the op-amp's own input capacitance on the summing node included)
 LOAD_SIDE_UM = 37.8
 
 # The inner nodes of the drawn resistor's series segments make the first operating-point
