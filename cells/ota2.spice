@@ -31,8 +31,8 @@ XM8 G9 IB VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 * nulling resistor and Miller capacitor
 * XM9 in its own well tied to N1. Of int2's 1.1 pF load only about 0.6 pF and 35 uS are left
 * at its load pole (19 MHz at tt), because the comparator's input filter and the sampling
-* switches sit in series with their capacitors, so Rc*gm6 is set near 3.9 at tt.
-XM9 N1 G9 NC N1 sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* switches sit in series with their capacitors, so Rc*gm6 is set near 4.3 at tt.
+XM9 N1 G9 NC N1 sg13_lv_pmos w=18u l=1u ng=4 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 * 0.35 pF, as in ota
 XCC OUT NC cap_cmim w=15.2u l=15.2u
 
