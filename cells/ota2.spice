@@ -29,8 +29,8 @@ XM11 G9 G9 G13 G13 sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.
 XM8 G9 IB VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * nulling resistor and Miller capacitor
-* XM9 in its own well tied to N1. Of int2's 1.1 pF load only about 0.6 pF and 35 uS are left
-* at its load pole (19 MHz at tt), because the comparator's input filter and the sampling
+* XM9 in its own well tied to N1. Of int2's 1.1 pF load only about 0.6 pF and 34 uS are left
+* at its load pole (18.5 MHz at tt), because the comparator's input filter and the sampling
 * switches sit in series with their capacitors, so Rc*gm6 is set near 4.3 at tt.
 XM9 N1 G9 NC N1 sg13_lv_pmos w=18u l=1u ng=4 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 * 0.35 pF, as in ota

@@ -114,6 +114,10 @@ every crossing now: the singular matrix at fs_typ_1p08V_m20C of the first cut ca
 cascodes in triode (Design notes, Cascodes out of saturation at ss, 85 C), and the
 smallest cascode margin at the crossings is 26.5 mV.
 
+The pole-zero and Cc/CL figures of ota and ota2 in this table were read with the load at
+100 kHz, and ota2's XM9 was then 12u. Both benches now read the load at the load pole and
+XM9 is 18u (Design review, R18). The crossings have not been run again since.
+
 Misses
 ------
 

@@ -566,22 +566,22 @@ output at VCM and at VCM ± 0.26 V.
      - yes
      - extracted
    * - Zero over load pole (ota_pz_ratio_low, ota_pz_ratio_high)
-     - from the operating point
-     - 0.743
-     - 0.979 to 1.188
-     - 1.346
+     - from the operating point, load read at the load pole
+     - 0.523
+     - 0.763 to 1.078
+     - 1.283
      -
      - 0.7 to 1.4
-     - yes
+     - no
      - extracted
    * - Cc over the load (ota_cc_over_cl)
-     -
-     - 0.194
-     - 0.194
-     - 0.195
+     - load's capacitance at the load pole
+     - 0.202
+     - 0.233
+     - 0.340
      -
      - ≤ 0.22
-     - yes
+     - no
      - extracted
    * - Headroom of the nulling-resistor branch (ota_headroom)
      - spare Vds of its sink
@@ -609,11 +609,21 @@ the load pole more: ``signoff sim`` of the ota bench on the extracted core after
 change gave 60.5 degrees at ff, 1.32 V, -20 °C (the low output level with the VREFN bit)
 against 61.2, and 62.1, 64.3 and 69.6 degrees at tt and the two ss corners.
 
+The pole-zero and Cc/CL rows above are from ``signoff sim`` of the ota bench at the four
+corners on fcf0dd3 (extracted core), where the bench reads the load at the load pole
+rather than at 100 kHz (Design review, R18). With the VREFP bit at ss, 1.08 V, 85 °C the
+load is 2.35 pF at 100 kHz and 1.34 pF with 40 uS at its 9.4 MHz pole. The rows
+ota_pz_ratio_low and ota_cc_over_cl miss and stand in signoff/pending.
+
 Second-integrator op-amp
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ota2 is simulated from its schematic, biased by the extracted core after the 25 °C trim,
-with its own integrating-phase load and the comparator's input.
+with its own integrating-phase load and the comparator's input. Its rows below are from
+``signoff sim`` of the ota2 bench at the four corners on fcf0dd3, with XM9 at 18u and the
+load read at the load pole (Design review, R18). At tt the load is 1.10 pF at 100 kHz and
+0.61 to 0.62 pF with 33 to 35 uS at its 18.3 to 18.8 MHz pole. ota2_pz_ratio_low misses
+at both ss corners and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -630,30 +640,30 @@ with its own integrating-phase load and the comparator's input.
      - Source
    * - Phase margin (ota2_pm)
      - open loop, unity feedback
-     - 70.6
-     - 74.5
-     - 79.9
+     - 64.6
+     - 68.3
+     - 72.7
      - deg
      - ≥ 55
      - yes
      - extracted
    * - Unity-gain frequency (ota2_ugf)
      -
-     - 2.93
-     - 3.32
-     - 3.63
+     - 2.78
+     - 3.18
+     - 3.47
      - MHz
      - ≥ 2
      - yes
      - extracted
    * - Zero over load pole (ota2_pz_ratio_low, ota2_pz_ratio_high)
-     -
-     - 0.716
-     - 0.954 to 1.176
-     - 1.324
+     - load read at the load pole
+     - 0.491
+     - 0.845 to 1.048
+     - 1.321
      -
      - 0.7 to 1.4
-     - yes
+     - no
      - extracted
    * - Headroom (ota2_headroom)
      -

@@ -40,6 +40,42 @@ Loop break
   The summing-node resistor is 1 TOhm and the sweep starts at 100 Hz so that the load
   network adds no phase of its own.
 
+Load read at 100 kHz instead of at the load pole
+  The ota and ota2 benches took the load's capacitance at 100 kHz and used it for the load
+  pole, the zero-over-pole ratio and Cc/CL. Both loads hold capacitors behind resistance:
+  Cs1 behind S5 and the reference switch for ota, and for ota2 Cs2 and Cd2 behind S12 and
+  their switches and the comparator's 0.5 pF behind its 50 kOhm input filter (corner
+  6.4 MHz). Towards the load pole these capacitors drop partly out of the load and leave a
+  conductance in its place. At tt, ota2's load is 1.10 pF at 100 kHz but 0.63 pF and
+  30 to 32 uS at its pole, which then lies at 17 MHz rather than 9.5 to 9.9 MHz. With
+  XM9 at 12u the zero (9.5 to 11.2 MHz) sat at 0.55 to 0.66 of the pole, which is lead
+  compensation and not the cancellation the op-amp is built on. ota at ss, 1.08 V, 85 C
+  with the VREFP bit sees 1.34 to 1.37 pF and about 40 uS at a 9.1 to 9.4 MHz pole
+  (2.35 pF at 100 kHz), so its ratio is 0.56 to 0.62 and Cc/CL is 0.34.
+
+  The benches now read the load at its own pole. At each frequency of the sweep the pole
+  is recomputed from the load's capacitance CL and conductance GL there, and the load pole
+  is the lowest frequency at which the recomputed pole equals the frequency. The pole is
+  a1/(2 pi a2) of the two-node determinant, with a1 = gm6 Cc + GL (C1 + Cc) and
+  a2 = C1 CL + Cc (C1 + CL) + Rc Cc GL C1. The last term must not be dropped: without it
+  the conductance keeps lifting the pole, and for ota2 at ss the pole ran past 100 MHz.
+  The benches print the load at the pole (load_pf, load_us) beside the one at 100 kHz
+  (load_100k_pf), and the pole from each (fp2_mhz, fp2_100k_mhz) at every level.
+
+  ota2's XM9 went from 12u to 18u, four fingers, which brings Rc gm6 from 6.5 to 4.3 at tt
+  and the ratio to 0.84 to 1.05 there and 1.03 to 1.32 at ff. At the ss corners the
+  switches conduct less, the load at the pole falls to 0.33 to 0.46 pF and the pole rises
+  to 21 to 29 MHz, so the ratio stays at 0.49 to 0.61. A wider XM9 raises the ratio at
+  ss and at ff alike, and 20u already put ff at 1.51, so the spread over the corners, not
+  the size, is what misses. ota was left as it was. Its zero alone spans 3.8 to 7.4 MHz
+  over the corners and output levels, and its pole 5.5 to 9.4 MHz, which gives ratios of
+  0.52 to 1.28, wider than the row's window, so no width of M9 meets it. Cc/CL at the
+  pole would need about a third less Cc, and with it a lower gm1 to hold the unity-gain
+  frequency, which is a redesign of the first stage and of the drawn core. The rows that
+  miss stand in signoff/pending. The figures come from ``signoff sim`` of the ota bench
+  (extracted core) and the ota2 bench (ota2 from its schematic, biased by the extracted
+  core) at the four corners, on fcf0dd3 and, for XM9 at 12u, on ff77cd1.
+
 Bias
 ----
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation against the
 specification, and each fault found was shown with a failing case. A second reading of
 the plan added the case R9. The first whole circuit was then reviewed by reading its
-netlists, benches and the waveforms of its CI runs, which added R10 to R16. This table
+netlists, benches and the waveforms of its CI runs, which added R10 to R16, and a later
+check of the op-amp benches' loads added R18. This table
 keeps each finding with the fix that was taken and the test or run that now covers it.
 Severity is as the review graded it. Figures on the extracted core come from ``signoff sim
 signoff/meissa.toml`` of the short benches at the revision that drew core's current
@@ -170,6 +171,27 @@ layout; the others name their run or are from the schematic.
      - Own rows loop_x1_swing and loop_x1_swing_mismatch, which miss and stand in
        signoff/pending with the figures and the attempts; loop_x1_settled and
        loop_x2_settled on the states at the ends of the phases, which hold.
+   * - R18
+     - The ota and ota2 benches took the load's capacitance at 100 kHz for the load pole,
+       the pole-zero ratio and Cc/CL. At the pole, the capacitors behind switches and the
+       comparator's 50 kOhm filter drop partly out of the load and leave a conductance. At
+       tt, ota2 sees 0.63 pF and 30 to 32 uS at a 17 MHz pole, not 1.10 pF at 9.5 to
+       9.9 MHz, so its zero sat at 0.55 to 0.66 of the pole (lead compensation). ota at ss,
+       1.08 V, 85 C with the VREFP bit sees 1.34 to 1.37 pF at a 9.1 to 9.4 MHz pole
+       (2.35 pF at 100 kHz): ratio 0.56 to 0.62, Cc/CL 0.34.
+     - major
+     - Both benches find the load pole with the load's capacitance and conductance read at
+       it, and print it beside the 100 kHz reading. ota2's XM9 from 12u to 18u (Rc gm6 from
+       6.5 to 4.3 at tt). ota is unchanged: its ratio spans 0.52 to 1.28 over the corners,
+       wider than the row's window, and Cc/CL at the pole needs about a third less Cc and
+       a new first stage (Design notes, Load read at 100 kHz instead of at the load pole).
+     - Rows ota_pz_ratio_low, ota_pz_ratio_high, ota_cc_over_cl, ota2_pz_ratio_low and
+       ota2_pz_ratio_high at every corner, level and bit, and unit tests of the reading
+       with an R-C load whose pole is known in closed form. ``signoff sim`` of the ota bench
+       (extracted core) and the ota2 bench (ota2 from its schematic) at the four corners on
+       fcf0dd3: ota 0.523 to 1.283 and Cc/CL up to 0.340, ota2 0.491 to 1.321. The rows
+       ota_pz_ratio_low, ota_cc_over_cl and ota2_pz_ratio_low miss and stand in
+       signoff/pending with their figures.
 
 Review of the DAC soft start
 ----------------------------

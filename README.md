@@ -67,7 +67,10 @@ bench holds no core, "model" for the Python model with its parameters from block
 simulations at the corner (core extracted), "RTL" for Icarus and "routed" for the
 OpenROAD flow. The worst value is over the four corners (tt 1.20 V 25 C; ss 1.08 V 85 C;
 ss 1.08 V -20 C; ff 1.32 V -20 C) unless the row is held to the typical corner. Mismatch
-rows use fixed-seed samples at typical.
+rows use fixed-seed samples at typical. Rows marked R18 come instead from `signoff sim` of
+the ota and ota2 benches at the four corners on fcf0dd3, where the benches read the load at
+the load pole and ota2's XM9 is 18u (Design review, R18). The modulator and model rows were
+not rerun with that XM9.
 
 | Row | Limit | Typical | Worst (corner) | Bench | Source |
 |---|---|---|---|---|---|
@@ -82,18 +85,18 @@ rows use fixed-seed samples at typical.
 | ota_psrr_1k | ≥ 55 dB | 74.2 dB | 69.3 dB (ss 85 C) | ota | extracted |
 | ota_psrr_1k_mismatch, 10 samples | ≥ 55 dB | | 73.7 dB | ota | extracted |
 | ota_psrr_100k (stretch) | ≥ 25 dB | 36.5 dB | 35.1 dB (ss -20 C) | ota | extracted |
-| ota2_pm | ≥ 55 deg | 74.5 deg | 70.6 deg (ff) | ota2 | extracted |
+| ota2_pm (R18) | ≥ 55 deg | 68.3 deg | 64.6 deg (ff) | ota2 | extracted |
 | bias_trim, after the 25 C trim | ≤ 5 % | 0.35 % (code 9) | 1.38 % (ss) | trim | extracted |
 | bias_trim_mismatch, 10 samples | ≤ 5 % | | 2.74 % | trim | extracted |
 | bias_drift, -20 to 85 C (reported) | | 31.9 % | 34.9 % (ff) | trim | extracted |
 | core_pm, core alone (core configuration) | ≥ 55 deg | 61.9 deg | 61.3 deg (ff) | core_ac | extracted |
 | ota_headroom, R1 rule margin (own row) | ≥ 0 mV | 253 mV | 42.7 mV (ss -20 C) | ota | extracted |
 | ota_noise, 0.5 to 250 Hz, estimate from .noise (own row) | ≤ 8 uVrms | 3.13 uVrms | 3.73 uVrms (ss 85 C) | ota | extracted |
-| ota_pz_ratio_low / high, zero over load pole (own rows) | 0.7 to 1.4 | 0.98 to 1.19 | 0.743 (ss -20 C), 1.346 (ff) | ota | extracted |
-| ota_cc_over_cl (own row) | ≤ 0.22 | 0.194 | 0.195 (ss 85 C) | ota | extracted |
-| ota2_pz_ratio_low / high (own rows) | 0.7 to 1.4 | 0.95 to 1.18 | 0.716 (ss -20 C), 1.324 (ff) | ota2 | extracted |
+| ota_pz_ratio_low / high, zero over load pole, load read at the pole (own rows, R18) | 0.7 to 1.4 | 0.763 to 1.078 | 0.523 (ss -20 C): misses, pending; 1.283 (ff) | ota | extracted |
+| ota_cc_over_cl, load read at the pole (own row, R18) | ≤ 0.22 | 0.233: misses | 0.340 (ss 85 C): misses, pending | ota | extracted |
+| ota2_pz_ratio_low / high, load read at the pole (own rows, R18) | 0.7 to 1.4 | 0.845 to 1.048 | 0.491 (ss -20 C): misses, pending; 1.321 (ff) | ota2 | extracted |
 | ota2_headroom (own row) | ≥ 0 mV | 253 mV | 42.7 mV (ss -20 C) | ota2 | extracted |
-| ota2_ugf (own row) | ≥ 2 MHz | 3.32 MHz | 2.93 MHz (ss -20 C) | ota2 | extracted |
+| ota2_ugf (own row, R18) | ≥ 2 MHz | 3.18 MHz | 2.78 MHz (ss -20 C) | ota2 | extracted |
 | trim_cascode_margin (own row) | ≥ 0 mV | 36.6 mV | 24.8 mV (ff) | trim | extracted |
 | loop_x1_swing, x1's waveform (own row) | ≤ 0.30 V | 0.300 to 0.307 V | 0.326 V (ss -20 C, 0.24 V): misses, pending, three attempts recorded as out_of_reach | dc | extracted |
 | loop_x1_swing_mismatch, 5 samples (own row) | ≤ 0.30 V | | 0.334 V: misses, pending, three attempts recorded as out_of_reach | dc | extracted |
@@ -124,12 +127,14 @@ rows use fixed-seed samples at typical.
 core is 149.5 um by 178.0 um, 26,606 um² (`core.area_um2` of `signoff run
 signoff/core.toml`, which passes DRC in the kit's deck, LVS and core_pm). Still open in signoff/pending: the stretch row noise, x1's edge
 kick (rows loop_x1_swing and loop_x1_swing_mismatch, which carry three recorded attempts
-each as out_of_reach), the run time, and a solver stop of the ota bench in one mismatch
-sample at ss, 1.08 V, -20 C, which CI does not run. The
+each as out_of_reach), the run time, a solver stop of the ota bench in one mismatch
+sample at ss, 1.08 V, -20 C, which CI does not run, and the rows ota_pz_ratio_low,
+ota_cc_over_cl and ota2_pz_ratio_low with the load read at the load pole. The
 planted faults are a slip in core's drawn M9 width (caught by ota_pm), a slip in the drawn
 mirror length (caught by sndr), and the trim register resetting to code 0 (caught by
 logic_bench). At the typical corner the first op-amp's
-integrating-phase load is 2.14 pF with the input pair's gate on the summing node.
+integrating-phase load is 2.14 pF at 100 kHz with the input pair's gate on the summing
+node, and 1.78 to 2.07 pF at its load pole over the output levels and reference bits.
 
 ## Release runs
 
