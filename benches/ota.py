@@ -285,10 +285,10 @@ def pole_load(op, rc, frequency, admittance, ugf):
 
     The switches in series with the sampling capacitors make the load's capacitance
     fall and its conductance rise between 100 kHz and the load pole, so the pole is
-    found with the load read at it (measure.load_pole).  The pole recomputed with the load read at the unity-gain
-    frequency is the one that gives the output stage's phase lag there.  The
-    readings at 100 kHz and at the unity-gain frequency are returned first, and
-    a ValueError with them if the pole itself is not found.
+    found with the load read at it (measure.load_pole).  The pole recomputed with
+    the load at the unity-gain frequency is printed beside it as a cross-check.
+    Returns the readings and None, or the readings at 100 kHz and at the unity-gain
+    frequency and the reason the pole was not found.  Garbled data raises ValueError.
     """
     arguments = (op["gm6"], rc, op["cc"], op["c1"])
     _, capacitance = measure.load_reading(frequency, admittance, 1e5)

@@ -590,15 +590,15 @@ def load_reading(frequency, admittance, target):
 def load_pole(gm6, rc, cc, c1, frequency, admittance, tolerance=1e-6, limit=60):
     """Zero and load pole with the load read at the pole itself.
 
-    The pole recomputed (pole_zero) from the load's conductance and capacitance
-    read at a frequency lies above that frequency low in the sweep.  The load
-    pole is the lowest frequency of the sweep where the two meet: it is
-    bracketed between two sweep points and then bisected in log f until the
-    bracket is narrower than tolerance, relative.  Plain iteration from below
-    converges to the same point, but creeps where a series resistor's corner
-    lies near it.  No meeting point in the sweep, or a bracket still too wide
-    after limit steps, raises.  Returns zero, pole, ratio, and the load's
-    conductance and capacitance at the pole.
+    At each frequency of the sweep the pole is recomputed (pole_zero) from the
+    load's conductance and capacitance read there.  Low in the sweep it lies
+    above the frequency; the load pole is the lowest frequency where the two
+    meet.  That point is bracketed between two sweep points and bisected in
+    log f until the bracket is narrower than tolerance, relative.  Plain
+    iteration from below ends at the same point, but creeps where a series
+    resistor's corner lies near it.  No meeting point in the sweep, or a bracket
+    still too wide after limit steps, raises.  Returns zero, pole, ratio, and
+    the load's conductance and capacitance at the pole.
     """
     tolerance = positive(tolerance, "tolerance")
     limit = whole(limit, "limit", 1)
