@@ -50,7 +50,7 @@ Load read at 100 kHz instead of at the load pole
   30 to 32 uS at its pole, which then lies at 17 MHz rather than 9.5 to 9.9 MHz. With
   XM9 at 12u the zero (9.5 to 11.2 MHz) sat at 0.55 to 0.66 of the pole, which is lead
   compensation and not the cancellation the op-amp is built on. ota at ss, 1.08 V, 85 C
-  with the VREFP bit sees 1.34 to 1.37 pF and about 40 uS at a 9.1 to 9.4 MHz pole
+  with the VREFP bit sees 1.34 to 1.37 pF and about 40 uS at a 9.0 to 9.4 MHz pole
   (2.35 pF at 100 kHz), so its ratio is 0.56 to 0.62 and Cc/CL is 0.34.
 
   The benches now read the load at its own pole. At each frequency of the sweep the pole

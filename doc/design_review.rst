@@ -177,7 +177,7 @@ layout; the others name their run or are from the schematic.
        comparator's 50 kOhm filter drop partly out of the load and leave a conductance. At
        tt, ota2 sees 0.63 pF and 30 to 32 uS at a 17 MHz pole, not 1.10 pF at 9.5 to
        9.9 MHz, so its zero sat at 0.55 to 0.66 of the pole (lead compensation). ota at ss,
-       1.08 V, 85 C with the VREFP bit sees 1.34 to 1.37 pF at a 9.1 to 9.4 MHz pole
+       1.08 V, 85 C with the VREFP bit sees 1.34 to 1.37 pF at a 9.0 to 9.4 MHz pole
        (2.35 pF at 100 kHz): ratio 0.56 to 0.62, Cc/CL 0.34.
      - major
      - Both benches find the load pole with the load's capacitance and conductance read at
