@@ -60,7 +60,9 @@ Load read at 100 kHz instead of at the load pole
   a2 = C1 CL + Cc (C1 + CL) + Rc Cc GL C1. The last term must not be dropped: without it
   the conductance keeps lifting the pole, and for ota2 at ss the pole ran past 100 MHz.
   The benches print the load at the pole (load_pf, load_us) beside the one at 100 kHz
-  (load_100k_pf), and the pole from each (fp2_mhz, fp2_100k_mhz) at every level.
+  (load_100k_pf), and the pole from each (fp2_mhz, fp2_100k_mhz) at every level, with the
+  pole recomputed from the load at the unity-gain frequency (fp2_ugf_mhz) as a
+  cross-check that lies between the two.
 
   ota2's XM9 went from 12u to 18u, four fingers, which brings Rc gm6 from 6.5 to 4.3 at tt
   and the ratio to 0.84 to 1.05 there and 1.03 to 1.32 at ff. At the ss corners the
