@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation against the
 specification, and each fault found was shown with a failing case. A second reading of
 the plan added the case R9. The first whole circuit was then reviewed by reading its
-netlists, benches and the waveforms of its CI runs, which added R10 to R16, and a later
-check of the op-amp benches' loads added R18. This table
+netlists, benches and the waveforms of its CI runs, which added R10 to R16, and a review
+of the sign-off's cost and of what the benches measure added R17, R18 and R20. This table
 keeps each finding with the fix that was taken and the test or run that now covers it.
 Severity is as the review graded it. Figures on the extracted core come from ``signoff sim
 signoff/meissa.toml`` of the short benches at the revision that drew core's current

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import convert  # noqa: E402
 from meissa import measure, modulator  # noqa: E402
+from test_measure import first_order  # noqa: E402
 
 PERIOD = modulator.PERIOD
 TWARM = modulator.WARMUP * PERIOD
@@ -17,13 +18,6 @@ VCM = 0.55
 VDD = 1.2
 
 
-def first_order(ideal):
-    state, bits = 0.0, []
-    for value in ideal:
-        bit = 1 if state >= 0.0 else 0
-        state += value - bit
-        bits.append(bit)
-    return np.array(bits)
 
 
 def ramp_input(hold, cycles=convert.RAMP_CYCLES, sign=1.0):
