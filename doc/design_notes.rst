@@ -69,7 +69,9 @@ Load read at 100 kHz instead of at the load pole
   switches conduct less, the load at the pole falls to 0.33 to 0.46 pF and the pole rises
   to 21 to 29 MHz, so the ratio stays at 0.49 to 0.61. A wider XM9 raises the ratio at
   ss and at ff alike, and 20u already put ff at 1.51, so the spread over the corners, not
-  the size, is what misses. ota was left as it was. Its zero alone spans 3.8 to 7.4 MHz
+  the size, is what misses. With XM9 at 18u the sndr bench gives 77.5 to 79.2 dB over the
+  corners, as before, and a dc run at tt, vin 0.24 V a density error of 0.039 % with x2
+  within 0.125 V of VCM. ota was left as it was. Its zero alone spans 3.8 to 7.4 MHz
   over the corners and output levels, and its pole 5.5 to 9.4 MHz, which gives ratios of
   0.52 to 1.28, wider than the row's window, so no width of M9 meets it. Cc/CL at the
   pole would need about a third less Cc, and with it a lower gm1 to hold the unity-gain

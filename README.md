@@ -69,8 +69,10 @@ OpenROAD flow. The worst value is over the four corners (tt 1.20 V 25 C; ss 1.08
 ss 1.08 V -20 C; ff 1.32 V -20 C) unless the row is held to the typical corner. Mismatch
 rows use fixed-seed samples at typical. Rows marked R18 come instead from `signoff sim` of
 the ota and ota2 benches at the four corners on fcf0dd3, where the benches read the load at
-the load pole and ota2's XM9 is 18u (Design review, R18). The modulator and model rows were
-not rerun with that XM9.
+the load pole and ota2's XM9 is 18u (Design review, R18). With that XM9 the sndr bench at
+the four corners gives the SNDR above to the digits shown (77.5 to 79.2 dB), and one dc run
+at tt, vin 0.24 V gives a density error of 0.039 %, x2 within 0.125 V and x1's waveform at
+0.316 V (`signoff sim`, fa803a1). The other modulator rows were not rerun with it.
 
 | Row | Limit | Typical | Worst (corner) | Bench | Source |
 |---|---|---|---|---|---|
