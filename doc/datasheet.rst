@@ -20,7 +20,10 @@ the register drives the bias block's TRIM inputs.
 Every figure in this datasheet comes from the clean-clone CI of 7a03b1a, which ran
 ``signoff run`` on both configurations (the whole macro, and core alone) of that
 revision, or from the plot script's own runs on that run's data (Plots), except where
-Later run names the clean-clone CI of 1f2d4b9. The analog circuit is the same in both.
+Later run names the clean-clone CI of 1f2d4b9 or that of 357af9a. The analog circuit of
+7a03b1a and 1f2d4b9 is the same. 357af9a slowed the comparator's outputs, thinned clkgen
+and dacsel and widened ota2's nulling resistor, and its benches read the op-amps' load at
+the load pole and judge the ramp and sine over their whole span.
 Each figure says what was simulated:
 
 - extracted: a bench that holds core (the bias and the first op-amp), simulating core's
@@ -86,6 +89,99 @@ rules. These figures moved:
      - 0
      - 0
      - routed
+
+The clean-clone CI of 357af9a ran the modulator benches at reltol 5e-4 with 100 fF on
+each StrongARM output (Design notes, Latch decided by the solver's step), clkgen with 46
+MOS and dacsel with 16, ota2's XM9 at 18 um, the ota and ota2 benches reading the load at
+the load pole (Design review, R18), and the ramp and sine benches judging the sinc3 at
+every clock over the whole ramp and one whole period (Design review, R20). The sections
+below keep the earlier runs' figures. For the rows in this table, the figure of the
+present circuit is the one given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 18 10 10
+
+   * - Row
+     - 1f2d4b9
+     - 357af9a
+     - Limit
+     - Source
+   * - Ramp, worst deviation (ramp)
+     - 0.0096 %, every 64th output
+     - 0.040 %, every clock, -0.260 to +0.260 V
+     - ≤ 1
+     - extracted
+   * - Sine, worst deviation (sine)
+     - 0.038 %, every 64th output
+     - 0.046 %, every clock, one whole period
+     - ≤ 1
+     - extracted
+   * - Comparator decision at 1 mV, typ and max (comparator_decision)
+     - 0.94 and 1.89 ns
+     - 4.22 and 10.3 ns
+     - ≤ 50
+     - schematic
+   * - Smallest non-overlap gap, typ and min (clock_gap)
+     - 9.07 and 6.88 ns
+     - 8.96 and 6.80 ns
+     - ≥ 3
+     - schematic
+   * - Largest non-overlap gap, max (clock_gap_max)
+     - 13.9 ns
+     - 13.7 ns
+     - ≤ 30
+     - schematic
+   * - Second op-amp phase margin, typ and min (ota2_pm)
+     - 74.5 and 70.6 deg
+     - 68.3 and 64.6 deg
+     - ≥ 55
+     - extracted
+   * - Second op-amp unity-gain frequency, min (ota2_ugf)
+     - 2.93 MHz
+     - 2.78 MHz
+     - ≥ 2
+     - extracted
+   * - First op-amp zero over load pole, min and max (ota_pz_ratio_low, _high)
+     - 0.743 and 1.346, load at 100 kHz
+     - 0.523 (ss, -20 °C), not met, and 1.283, load at the pole
+     - 0.7 to 1.4
+     - extracted
+   * - First op-amp Cc over load, max (ota_cc_over_cl)
+     - 0.195, load at 100 kHz
+     - 0.340 (ss, 85 °C), not met, load at the pole
+     - ≤ 0.22
+     - extracted
+   * - Second op-amp zero over load pole, min and max (ota2_pz_ratio_low, _high)
+     - 0.716 and 1.324, load at 100 kHz
+     - 0.491 (ss, -20 °C), not met, and 1.321, load at the pole
+     - 0.7 to 1.4
+     - extracted
+   * - x1's waveform, largest excursion (loop_x1_swing)
+     - 0.326 V, not met
+     - 0.335 V (ss, -20 °C), not met
+     - ≤ 0.30
+     - extracted
+   * - The same with mismatch (loop_x1_swing_mismatch)
+     - 0.334 V, not met
+     - 0.355 V, not met
+     - ≤ 0.30
+     - extracted
+   * - x2's waveform, largest excursion (loop_x2_swing)
+     - 0.145 V
+     - 0.174 V (ss, 85 °C)
+     - ≤ 0.30
+     - extracted
+   * - Settled states, x1 and x2, max (loop_x1_settled, loop_x2_settled)
+     - 0.229 and 0.119 V
+     - 0.240 and 0.135 V (ss, 85 °C)
+     - ≤ 0.30
+     - extracted
+   * - Density error with mismatch (modulator_dc_mismatch)
+     - 0.234 %
+     - 0.039 %
+     - ≤ 1
+     - extracted
 
 Block diagram
 -------------

@@ -57,29 +57,26 @@ gives the SNDR and noise rows. The datasheet is doc/datasheet.rst.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/meissa.toml` in the
-clean-clone CI run of revision 1f2d4b9 (SIGNOFF OPEN, with only pending rows failing),
+clean-clone CI run of revision 357af9a (SIGNOFF OPEN, with only pending rows failing),
 and core_pm, lu_b, wide_space and the area from `signoff run signoff/core.toml` in the
-same run (SIGNOFF PASS). In that run meissa_ctrl acted in every modulator run, and the ota
-and ota2 benches judged their loads with either reference bit. Source says
+same run (SIGNOFF PASS). In that run meissa_ctrl acted in every modulator run, the
+modulator benches ran at reltol 5e-4 with the StrongARM's outputs slowed, the ota and
+ota2 benches read the load at the load pole with either reference bit, and the ramp and
+sine were judged over their whole span. Source says
 what was simulated: "extracted" where the bench holds core and simulates its extracted
 layout (the other cells of that bench from their schematics), "schematic" where the
 bench holds no core, "model" for the Python model with its parameters from block
 simulations at the corner (core extracted), "RTL" for Icarus and "routed" for the
 OpenROAD flow. The worst value is over the four corners (tt 1.20 V 25 C; ss 1.08 V 85 C;
 ss 1.08 V -20 C; ff 1.32 V -20 C) unless the row is held to the typical corner. Mismatch
-rows use fixed-seed samples at typical. Rows marked R18 come instead from `signoff sim` of
-the ota and ota2 benches at the four corners on fcf0dd3, where the benches read the load at
-the load pole and ota2's XM9 is 18u (Design review, R18). With that XM9 the sndr bench at
-the four corners gives the SNDR above to the digits shown (77.5 to 79.2 dB), and one dc run
-at tt, vin 0.24 V gives a density error of 0.039 %, x2 within 0.125 V and x1's waveform at
-0.316 V (`signoff sim`, fa803a1). The other modulator rows were not rerun with it.
+rows use fixed-seed samples at typical.
 
 | Row | Limit | Typical | Worst (corner) | Bench | Source |
 |---|---|---|---|---|---|
-| modulator_dc, density error, vin -0.24, 0.03, 0.24 V | ≤ 1 % | 0.04 to 0.16 % | 0.16 % (tt, -0.24 V) | dc | extracted |
-| modulator_dc_mismatch, 5 samples, vin 0.24 V | ≤ 1 % | | 0.23 % | dc | extracted |
-| ramp, worst decimated deviation | ≤ 1 % | 0.010 % | typical only | ramp | extracted |
-| sine, -6 dBFS 250 Hz, worst decimated deviation | ≤ 1 % | 0.038 % | typical only | sine | extracted |
+| modulator_dc, density error, vin -0.24, 0.03, 0.24 V | ≤ 1 % | 0.04 to 0.16 % | 0.16 % (tt, 0.24 V) | dc | extracted |
+| modulator_dc_mismatch, 5 samples, vin 0.24 V | ≤ 1 % | | 0.04 % | dc | extracted |
+| ramp, worst deviation of the sinc3 at every clock, judged over -0.260 to +0.260 V | ≤ 1 % | 0.040 % | typical only | ramp | extracted |
+| sine, -6 dBFS 250 Hz, the same over one whole period | ≤ 1 % | 0.046 % | typical only | sine | extracted |
 | power | ≤ 120 uW | 29.3 to 29.8 uW | typical only | dc | extracted |
 | bias_startup | ≤ 50 us | 4.67 us | 5.78 us (ss -20 C) | startup | extracted |
 | ota_pm | ≥ 55 deg | 62.1 deg | 60.5 deg (ff) | ota | extracted |
@@ -87,31 +84,31 @@ at tt, vin 0.24 V gives a density error of 0.039 %, x2 within 0.125 V and x1's w
 | ota_psrr_1k | ≥ 55 dB | 74.2 dB | 69.3 dB (ss 85 C) | ota | extracted |
 | ota_psrr_1k_mismatch, 10 samples | ≥ 55 dB | | 73.7 dB | ota | extracted |
 | ota_psrr_100k (stretch) | ≥ 25 dB | 36.5 dB | 35.1 dB (ss -20 C) | ota | extracted |
-| ota2_pm (R18) | ≥ 55 deg | 68.3 deg | 64.6 deg (ff) | ota2 | extracted |
+| ota2_pm | ≥ 55 deg | 68.3 deg | 64.6 deg (ff) | ota2 | extracted |
 | bias_trim, after the 25 C trim | ≤ 5 % | 0.35 % (code 9) | 1.38 % (ss) | trim | extracted |
 | bias_trim_mismatch, 10 samples | ≤ 5 % | | 2.74 % | trim | extracted |
 | bias_drift, -20 to 85 C (reported) | | 31.9 % | 34.9 % (ff) | trim | extracted |
 | core_pm, core alone (core configuration) | ≥ 55 deg | 61.9 deg | 61.3 deg (ff) | core_ac | extracted |
 | ota_headroom, R1 rule margin (own row) | ≥ 0 mV | 253 mV | 42.7 mV (ss -20 C) | ota | extracted |
 | ota_noise, 0.5 to 250 Hz, estimate from .noise (own row) | ≤ 8 uVrms | 3.13 uVrms | 3.73 uVrms (ss 85 C) | ota | extracted |
-| ota_pz_ratio_low / high, zero over load pole, load read at the pole (own rows, R18) | 0.7 to 1.4 | 0.763 to 1.078 | 0.523 (ss -20 C): misses, pending; 1.283 (ff) | ota | extracted |
-| ota_cc_over_cl, load read at the pole (own row, R18) | ≤ 0.22 | 0.233: misses | 0.340 (ss 85 C): misses, pending | ota | extracted |
-| ota2_pz_ratio_low / high, load read at the pole (own rows, R18) | 0.7 to 1.4 | 0.845 to 1.048 | 0.491 (ss -20 C): misses, pending; 1.321 (ff) | ota2 | extracted |
+| ota_pz_ratio_low / high, zero over load pole, load read at the pole (own rows) | 0.7 to 1.4 | 0.763 to 1.078 | 0.523 (ss -20 C): misses, pending; 1.283 (ff) | ota | extracted |
+| ota_cc_over_cl, load read at the pole (own row) | ≤ 0.22 | 0.233: misses | 0.340 (ss 85 C): misses, pending | ota | extracted |
+| ota2_pz_ratio_low / high, load read at the pole (own rows) | 0.7 to 1.4 | 0.845 to 1.048 | 0.491 (ss -20 C): misses, pending; 1.321 (ff) | ota2 | extracted |
 | ota2_headroom (own row) | ≥ 0 mV | 253 mV | 42.7 mV (ss -20 C) | ota2 | extracted |
-| ota2_ugf (own row, R18) | ≥ 2 MHz | 3.18 MHz | 2.78 MHz (ss -20 C) | ota2 | extracted |
+| ota2_ugf (own row) | ≥ 2 MHz | 3.18 MHz | 2.78 MHz (ss -20 C) | ota2 | extracted |
 | trim_cascode_margin (own row) | ≥ 0 mV | 36.6 mV | 24.8 mV (ff) | trim | extracted |
-| loop_x1_swing, x1's waveform (own row) | ≤ 0.30 V | 0.300 to 0.307 V | 0.326 V (ss -20 C, 0.24 V): misses, pending, three attempts recorded as out_of_reach | dc | extracted |
-| loop_x1_swing_mismatch, 5 samples (own row) | ≤ 0.30 V | | 0.334 V: misses, pending, three attempts recorded as out_of_reach | dc | extracted |
-| loop_x2_swing (own row) | ≤ 0.30 V | 0.11 to 0.13 V | 0.145 V (ss 85 C, -0.24 V); 0.149 V in the mismatch samples | dc | extracted |
-| loop_x1_settled, ends of the phases (own row) | ≤ 0.30 V | 0.13 to 0.21 V | 0.229 V (ff, -0.24 V); 0.240 V in the mismatch samples | dc | extracted |
-| loop_x2_settled (own row) | ≤ 0.30 V | 0.05 to 0.10 V | 0.119 V (ff, -0.24 V); 0.138 V in the mismatch samples | dc | extracted |
+| loop_x1_swing, x1's waveform (own row) | ≤ 0.30 V | 0.307 to 0.325 V | 0.335 V (ss -20 C, 0.24 V): misses, pending, three attempts recorded as out_of_reach | dc | extracted |
+| loop_x1_swing_mismatch, 5 samples (own row) | ≤ 0.30 V | | 0.355 V: misses, pending, three attempts recorded as out_of_reach | dc | extracted |
+| loop_x2_swing (own row) | ≤ 0.30 V | 0.11 to 0.14 V | 0.174 V (ss 85 C, -0.24 V); 0.164 V in the mismatch samples | dc | extracted |
+| loop_x1_settled, ends of the phases (own row) | ≤ 0.30 V | 0.13 to 0.22 V | 0.240 V (ss 85 C, -0.24 V); 0.245 V in the mismatch samples | dc | extracted |
+| loop_x2_settled (own row) | ≤ 0.30 V | 0.05 to 0.11 V | 0.135 V (ss 85 C, -0.24 V); 0.155 V in the mismatch samples | dc | extracted |
 | loop_q_flips, loop_wrong_decisions, and their mismatch rows (own rows) | 0 | 0 | 0 | dc | extracted |
 | logic_dout, dout against Q's decision, and its mismatch row (own rows) | 0 | 0 | 0 | dc | extracted, gates |
 | logic_trim_code, code on the trim pins over the counted cycles (own row) | 8 | 8 | 8 | dc | extracted, gates |
-| clock_gap, smallest (own row) | ≥ 3 ns | 9.07 ns | 6.88 ns (ff) | clkgen | schematic |
-| clock_gap_max (own row) | ≤ 30 ns | 9.33 ns | 13.9 ns (ss -20 C) | clkgen | schematic |
+| clock_gap, smallest (own row) | ≥ 3 ns | 8.96 ns | 6.80 ns (ff) | clkgen | schematic |
+| clock_gap_max (own row) | ≤ 30 ns | 9.21 ns | 13.7 ns (ss -20 C) | clkgen | schematic |
 | clock_lag, smallest (own row) | ≥ 2 ns | 4.37 ns | 3.37 ns (ff) | clkgen | schematic |
-| comparator_decision, 1 mV (own row) | ≤ 50 ns | 0.94 ns | 1.89 ns (ss -20 C) | comparator | schematic |
+| comparator_decision, 1 mV (own row) | ≤ 50 ns | 4.22 ns | 10.3 ns (ss -20 C) | comparator | schematic |
 | comparator_sign, comparator_hold (own rows) | 0 | 0 | 0 | comparator | schematic |
 | dacsel_function (own row) | 0 | 0 | 0 | dacsel | schematic |
 | tgate_ron (own row) | ≤ 10 kOhm | 5.17 kOhm | 6.34 kOhm (ss 85 C) | tgate | schematic |
@@ -119,18 +116,20 @@ at tt, vin 0.24 V gives a density error of 0.039 %, x2 within 0.125 V and x1's w
 | sndr, -6 dBFS, 50 Hz, 0.5 to 250 Hz | ≥ 74 dB | 78.4 dB | 77.5 dB (ss 85 C) | sndr | model |
 | sndr at -20 dBFS (reported) | | 64.4 dB | 63.5 dB (ss 85 C) | sndr | model |
 | noise, in band (stretch), op-amp noise from .noise, an estimate | ≤ 10 uVrms | 12.8 uVrms | 14.2 uVrms (ss 85 C): misses, pending | sndr | model |
-| model_agree, model against transistors, vin -0.24, 0.03, 0.24 V | ≤ 1 % | 0 % | 0.20 % (one count of 512) | dc | model, extracted |
+| model_agree, model against transistors, vin -0.24, 0.03, 0.24 V | ≤ 1 % | 0.20 % | 0.20 % (one count of 512) | dc | model, extracted |
 | logic_bench, self-checking testbench, 8,884 checks | 0 | 0 | one run | logic | RTL |
 | logic_reset, outputs unknown after reset | 0 | 0 | one run | logic | RTL |
 | logic_route, routing, antenna and KLayout DRC violations, density rules included | 0 | | 0 (after flow/fill.py) | flow | routed |
 | logic_setup, 5 % derate, slow and fast libraries | ≥ 0 ns | | 1171 ns | flow | routed |
 | logic_hold, 5 % derate, slow and fast libraries | ≥ 0 ns | | 0.124 ns | flow | routed |
 
-The ramp and sine rows come from the benches of 1f2d4b9, which judged every 64th output of
-the sinc3 and so only -0.17 to +0.10 V of the ramp and 270 degrees of the sine. The benches
-now judge the sinc3 at every clock over ±0.26 V of the ramp and a whole period of the sine
-(Design review, R20). `signoff sim` at tt on them gives 0.028 % for the ramp, worst at a
-filtered input of +0.256 V, and 0.040 % for the sine, judged from 33.3 to 392.9 degrees.
+The ramp's worst deviation sits at the top of its range. The 100 fF on each StrongARM
+output slow a 1 mV decision from 0.94 to 4.2 ns at tt and from 1.9 to 10.3 ns at ss,
+-20 C. Against the run of 1f2d4b9 the integrators' largest excursions rose: x1 from 0.326
+to 0.335 V (0.334 to 0.355 V in the mismatch samples) and x2 from 0.145 to 0.174 V. The
+states at the ends of the phases rose by up to 11 mV (x1) and 17 mV (x2). This run changed
+the tolerance, the comparator, clkgen, dacsel and ota2's XM9 together, so the rise is not
+assigned to one of them.
 
 core is 149.5 um by 178.0 um, 26,606 um² (`core.area_um2` of `signoff run
 signoff/core.toml`, which passes DRC in the kit's deck, LVS and core_pm). Still open in signoff/pending: the stretch row noise, x1's edge
