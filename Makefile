@@ -30,9 +30,9 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# one simulation a core, because three a core made each modulator run cost about a quarter
-# more CPU time than alone (README, Run times); each ngspice run has one thread
-JOBS ?= $(shell nproc)
+# three simulations a core, so that every modulator run starts at once and the long sine
+# run is not left to the end; each ngspice run still has one thread and its own folder
+JOBS ?= $(shell echo $$(( $$(nproc) * 3 )))
 
 signoff: layout
 	set -e; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config; done

@@ -349,6 +349,12 @@ loop-like sequence, and it fails the unchanged comparator there (one of the four
 decisions at tt and two at ff leave Q as it was), so it guards the setting as well as the
 circuit.
 
+In the whole dc runs of the clean-clone CI of 357af9a (with the leaner clkgen and dacsel
+and ota2's wider XM9 as well), no run at any corner or input and no mismatch sample flips Q
+or decides wrongly, and the runs make 1,193 to 1,627 Newton iterations a clock (ff 1,583 to
+1,627). The comparator bench at these settings gives no wrong decision or hold error at any
+corner, and its 1 mV decision takes 2.7 to 10.3 ns.
+
 Where the time goes now
 -----------------------
 

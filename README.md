@@ -185,44 +185,50 @@ signoff/pending its verdict is SIGNOFF OPEN.
 
 ## Run times
 
-Measured on this machine (8 cores, AMD EPYC) in the clean-clone CI runs of revisions
-32123eb, 7a03b1a and 1f2d4b9 (`HOME` empty, `.ci/run`), where `make test` runs `signoff run -j 24`:
-three simulations a core, so that all seventeen dc runs, the ramp, the sine and the short
-benches start at once, and the dc runs at a lower priority leave the cores to the sine
-first.
+Measured on this machine (8 cores, AMD EPYC) in the clean-clone CI runs (`HOME` empty,
+`.ci/run`). The modulator benches print their own cost (newton_per_clock,
+points_per_clock, cpu_minutes), and Newton iterations a clock are the figure to compare
+settings and designs by, because they are the same on every machine of this kind while an
+iteration's time is not (1.0 ms alone here, about 1.5 ms on the extracted core on an 8-core
+Intel Xeon at 2.6 GHz).
 
-| Run | Measured | Plan |
-|---|---|---|
-| dc, 64 + 512 cycles, one core, with the model's block simulations first | about 28 CPU-minutes each; 62 min wall in the CI run of 32123eb and 80 to 81 min in that of 1f2d4b9, at low priority among 24 | 4 min |
-| ramp, 64 + 721 + 2 cycles, one core | 48 min wall in `signoff sim` at tt with the machine shared (load 8 to 13), 2,891 Newton iterations a cycle; 22 to 28 min in the CI runs of 32123eb, 7a03b1a and 1f2d4b9, which ran 64 + 512 + 2 | |
-| sine, 64 + 1215 + 2 cycles, one core | 81 min wall in `signoff sim` at tt with the machine shared (load 4 to 13), 2,934 Newton iterations a cycle; 45 to 54 min wall in the CI runs of 32123eb, 7a03b1a and 1f2d4b9, which ran 64 + 1024 + 2 | |
-| `make`, the 64-cycle transient on the schematics, block simulations and model, one core | 3.7 to 4.1 min wall with the machine shared (load 10 to 13): 193 to 215 s of transient, 28 to 29 s of block simulations and model | |
-| sndr, block simulations and two runs of 2^20 clocks of the model, one core | 61 to 69 s of block simulations and about 6 s of model in the CI runs of 32123eb and 1f2d4b9 | 3 min a corner; 60 s for the model |
-| logic, Icarus testbench and reset test | seconds | |
-| flow, meissa_ctrl through ORFS, 2 threads | about 1.5 min wall; the fill adds about 3 s | |
-| 64-cycle study run, tt | 143 s on the schematic on an idle core; 192 s on the extracted core with four runs sharing the cores | |
-| `signoff run signoff/core.toml`, whole | 30 s wall, 1.6 CPU-minutes | |
-| `.ci/run` on a clean clone (installs, unit tests, layout, both configurations, faults) | 85 min wall and about 656 CPU-minutes for 1f2d4b9, 77 min and about 590 CPU-minutes for 7a03b1a (system-wide busy time over the run, with the machine otherwise idle); 65 min wall for 32123eb | 30 min |
+| Run | CPU-minutes each in the CI of 357af9a (19 to 24 simulations on 8 cores) | Newton iterations a clock | Alone on an idle core |
+|---|---|---|---|
+| dc, 64 + 512 + 3 cycles, 12 corner runs and 5 mismatch samples | 14.7 to 19.6 of transient, 286 for all 17 | 1,193 to 1,627 (ff 1,583 to 1,627, tt 1,323 to 1,492, ss 1,193 to 1,269) | tt, vin 0.03 V: 14.7 of transient and 1.2 of block simulations and logic synthesis, 15.9 min wall |
+| ramp, 64 + 721 + 2 cycles | 21.2 | 1,442 | |
+| sine, 64 + 1215 + 2 cycles | 34.1 | 1,471 | |
+| everything else (installs, unit tests, layout, core's configuration, the dc runs' block simulations, the short benches, the flow, the faults) | about 77 | | not measured alone |
+| `.ci/run`, whole | 55.8 min wall and about 418 CPU-minutes (system-wide busy time) | | |
 
-The co-simulation of meissa_ctrl adds about 4 % to the CPU time of a modulator run. In
-four pairs of 80-cycle runs at tt with vin = 0.03 V on the extracted core, each pair
-started together on a machine shared with other runs, the run with the logic took 207 to
-215 s and the run without it 200 to 206 s (1 to 5 % more, pair by pair). Almost all of it
-is the evaluation of the eight transistors of the trim pins' inverters at every Newton
-iteration, since the deck holds 203 kit MOS instead of 195. The kit's buffer cell would
-cost twice as much (7 % in one such pair). The dc run's extra cycle adds 0.2 %.
+The same dc run cost 18.0 CPU-minutes in the CI and 14.7 alone, with the same iterations to
+the count, so three simulations a core made every run about a quarter dearer. A clean-clone
+CI of 328070e ran one simulation a core (`signoff run -j 8`, the same circuit and
+benches): the dc runs cost 12.8 to 17.0 CPU-minutes (251 for all 17), the ramp 19.2 and the
+sine 31.9, and the whole run about 375 CPU-minutes, but 68 minutes of wall time, with the same figures in every row.
+signoff hands out its slots in the order of the rows, so the sine, the longest run, started
+only after two waves of dc runs, 33 minutes in. `make test` therefore stays at three
+simulations a core, where the dc runs at a lower priority leave the cores to the ramp and
+the sine from the start.
 
-The whole CI needs about 656 CPU-minutes, so a machine with 2 cores would take about five
-and a half hours, beyond CI's 120 minutes, and on this machine it has come to 85 of the
-120 minutes. The rise from 590 CPU-minutes is the co-simulation (about 4 % a modulator
-run) and the ota and ota2 benches judging both reference bits. The dc run and the whole of CI miss the plan's
-budgets, which stays open in signoff/pending as run_time. The time is the evaluation of
-the PSP models over about 2,900 Newton iterations a clock cycle at reltol 1e-4, which
-the latch needs (Modulator transient settings). The leaner clkgen and dacsel took 24 of
-the deck's 203 kit MOS out, which made an iteration about 16 % cheaper in a pair of
-64-cycle study runs at tt started together (Design notes, Fewer devices in the clock
-generator and dacsel). The other figures in this section come from runs made before that
-change.
+Against the CI of 1f2d4b9 (85 min wall, about 656 CPU-minutes, 2,900 Newton iterations a
+clock at reltol 1e-4 and 28 CPU-minutes a dc run), the slowed comparator and reltol 5e-4
+halve the iterations (Design notes, Latch decided by the solver's step), and the leaner
+clkgen and dacsel (179 kit MOS in the deck instead of 203) make an iteration about 16 %
+cheaper (Design notes, Fewer devices in the clock generator and dacsel). The ramp and the
+sine have grown by 209 and 191 cycles to judge their whole span (Design review, R20). The
+warm-up stays at 64 cycles, because at vin = 0.24 V the loop leaves its start-up overload
+only after about 48 (Modulator transient settings, Where the time goes now). Of each clock's
+time points, half fall on clkgen's RC delays and the stages after them.
+
+The goal of at most 1,500 Newton iterations a clock is met at tt and ss and missed at ff
+(1,627), and the whole CI's 418 CPU-minutes miss the 400 of the goal. A machine with 2 cores
+would need about 3.5 hours. Both stay open in signoff/pending as run_time.
+
+| Other runs | Measured |
+|---|---|
+| `make`, the 64-cycle transient on the schematics, block simulations and model, one core | 3.7 to 4.1 min wall with the machine shared (load 10 to 13) |
+| 64-cycle study run, extracted core, tt, reltol 5e-4 | 1,446 to 1,507 Newton iterations a clock, 1.7 to 2.1 CPU-minutes with the machine shared |
+| `signoff run signoff/core.toml`, whole | 30 s wall, 1.6 CPU-minutes |
 
 ## Simulation notes
 
