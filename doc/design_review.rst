@@ -182,9 +182,11 @@ layout; the others name their run or are from the schematic.
        and the StrongARM's regeneration, which reverses the latch's growing imbalance
        (Design notes, Latch decided by the solver's step). 100 fF on each StrongARM
        output keeps the regeneration near a nanosecond, and the modulator benches run at
-       reltol 5e-4: 1,250 to 1,840 iterations a clock, no flip or wrong decision at any
-       corner, density, power and integrator steps as at reltol 1e-5 (Modulator transient
-       settings, The latch's step). The comparator bench runs at the same settings.
+       reltol 5e-4, with density, power and integrator steps as at reltol 1e-5 (Modulator
+       transient settings, The latch's step). The comparator bench runs at the same
+       settings. In the clean-clone CI of 357af9a, with the leaner clkgen and dacsel, the
+       dc runs make 1,193 to 1,627 iterations a clock with no flip or wrong decision, and
+       the whole run takes 55.8 minutes and about 418 CPU-minutes.
      - Rows comparator_sign, comparator_hold and comparator_decision at the modulator's
        settings, which fail the unchanged comparator; the loop rows at every corner and
        sample; the dc, ramp and sine benches print newton_per_clock and cpu_minutes; the
