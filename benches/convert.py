@@ -13,7 +13,6 @@ from meissa import measure, modulator, spice  # noqa: E402
 # not go further towards full scale, where the second-order loop overloads.
 RAMP_CYCLES = 512
 RAMP_HOLD = (103, 106)
-RAMP_END_V = 0.27
 JUDGED_SPAN_V = 0.26
 
 # one period of a -6 dBFS sine at 250 Hz is 1024 cycles, and the judged outputs' centres

@@ -28,14 +28,20 @@ def main():
     # one cycle beyond the last decision, for the clock fall that ends dout's hold of it
     data = modulator.simulate("dc", f"{{vcm+{vin}}}", first + COUNTED + 3, probes=("i(vsup)", "i(vtest)"))
 
+    density = print_figures(data, vdd, vin, first, COUNTED)
+    print(f"model_density = {model_density:.6f}")
+    print(f"model_delta_pct = {measure.density_difference_pct(model_density, density):.4f}")
+
+
+def print_figures(data, vdd, vin, first, count):
+    """Print a run's figures from dout over decisions first .. first + count - 1, and return its density."""
     # Decision k is counted from dout just before the clock's fall that follows LAT rise k + 1,
     # the fall at which meissa_ctrl takes decision k + 1; Q gives the same decision 50 ns
     # before LAT rise k + 1.
-    q_bits, bits = measure.retimed_bits(data, vdd, first, COUNTED)
+    q_bits, bits = measure.retimed_bits(data, vdd, first, count)
     density = measure.density(bits)
-    error = measure.density_error_pct(density, vin)
 
-    strobes = modulator.decision_strobes(data, vdd, first, COUNTED)
+    strobes = modulator.decision_strobes(data, vdd, first, count)
     power = modulator.mean_power(data, vdd, strobes[0], strobes[-1])
     trim = measure.trim_code(data, vdd, strobes[0], strobes[-1])
 
@@ -45,16 +51,15 @@ def main():
     test = -measure.column(data, "i(vtest)")
     startup = max(measure.settling_time(time, test, modulator.PERIOD, strobes[0]) - RAMP, 0.0)
 
-    print(f"counted cycles: {COUNTED}, ones: {int(bits.sum())}")
+    print(f"counted cycles: {count}, ones: {int(bits.sum())}")
     print(f"density = {density:.6f}")
-    print(f"density_error_pct = {error:.4f}")
-    print(f"model_density = {model_density:.6f}")
-    print(f"model_delta_pct = {measure.density_difference_pct(model_density, density):.4f}")
+    print(f"density_error_pct = {measure.density_error_pct(density, vin):.4f}")
     print(f"power_uw = {power * 1e6:.3f}")
     print(f"startup_us = {startup * 1e6:.2f}")
     print(f"dout_mismatches = {int((bits != q_bits).sum())}")
     print(f"trim_code = {trim}")
-    modulator.print_health(data, vdd, first, COUNTED)
+    modulator.print_health(data, vdd, first, count)
+    return density
 
 
 if __name__ == "__main__":

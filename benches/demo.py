@@ -6,7 +6,6 @@ import pathlib
 import sys
 import time
 
-import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -14,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
 
 import blocks  # noqa: E402
+import dc  # noqa: E402
 import datasheet_plots as plots  # noqa: E402
 from meissa import measure, modulator, spice  # noqa: E402
 from model import loop, parameters  # noqa: E402
@@ -27,7 +27,6 @@ VIN = 0.03
 FIRST = 16
 COUNTED = 45
 CYCLES = FIRST + COUNTED + 3
-RAMP = 10e-6
 
 
 def waveform_figure(plt, data, vdd, first, title):
@@ -59,23 +58,10 @@ def transient(vin, out):
     """The modulator from power-up with a DC input: its figures, and the waveforms' plot."""
     vdd = float(spice.corners()[CORNER]["vdd"])
     data = modulator.simulate("demo", f"{{vcm+{vin}}}", CYCLES, probes=("i(vsup)", "i(vtest)"), corner_name=CORNER)
-    q_bits, bits = measure.retimed_bits(data, vdd, FIRST, COUNTED)
-    strobes = modulator.decision_strobes(data, vdd, FIRST, COUNTED)
-    time_s = measure.column(data, "time")
-    test = -measure.column(data, "i(vtest)")
-    startup = max(measure.settling_time(time_s, test, modulator.PERIOD, strobes[0]) - RAMP, 0.0)
-    density = measure.density(bits)
-
     print(f"modulator at {CORNER}, vin {vin} V about VCM, {CYCLES} cycles from power-up, "
           f"decisions {FIRST} to {FIRST + COUNTED - 1} counted")
-    print(f"ones = {int(bits.sum())}")
-    print(f"density = {density:.6f}")
     print(f"ideal_density = {float(measure.ideal_density(vin)):.6f}")
-    print(f"power_uw = {modulator.mean_power(data, vdd, strobes[0], strobes[-1]) * 1e6:.3f}")
-    print(f"startup_us = {startup * 1e6:.2f}")
-    print(f"dout_mismatches = {int((bits != q_bits).sum())}")
-    print(f"trim_code = {measure.trim_code(data, vdd, strobes[0], strobes[-1])}")
-    modulator.print_health(data, vdd, FIRST, COUNTED)
+    density = dc.print_figures(data, vdd, vin, FIRST, COUNTED)
 
     plt = plots.pyplot()
     title = (f"Modulator on the schematics, {plots.corner_label(CORNER)}, vin {vin} V about VCM\n"

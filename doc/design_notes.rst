@@ -443,6 +443,15 @@ Density rules on the macro alone
 Benches
 -------
 
+One simulation a core
+  Three simulations a core made every modulator run about a quarter dearer in CPU time (a
+  dc run at tt cost 18.0 CPU-minutes in the clean-clone CI of 357af9a and 14.7 alone, with
+  the same iterations). With one a core (clean-clone CI of 328070e) the whole run took 375
+  CPU-minutes instead of 418 but 68 minutes instead of 56, because signoff hands out its
+  slots in the order of the rows and the sine, the longest run, started after two waves of
+  dc runs. ``make test`` stays at three a core, where the dc runs' lower priority leaves the
+  cores to the ramp and the sine from the start.
+
 Operating point lost in a cold mismatch sample of the ota bench
   With the ota bench judging both reference bits, a run at ss, 1.08 V, -20 C with 10
   mismatch samples (``signoff sim`` outside CI) stopped in sample 8: the operating point of

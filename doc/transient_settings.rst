@@ -359,8 +359,9 @@ Where the time goes now
 -----------------------
 
 Each accepted time point of cycles 17 to 24 of a 24-cycle run at tt (vin = 0.03 V) is
-given to the group of nodes that moved fastest over its step. The unchanged comparator at
-reltol 1e-4 takes 445 points a clock, and the chosen setting 237.
+given to the group of nodes that moved fastest over its step, with clkgen and dacsel as
+they were before they were thinned. The unchanged comparator at reltol 1e-4 takes 445
+points a clock, and the chosen setting 237.
 
 .. list-table::
    :header-rows: 1
