@@ -21,13 +21,16 @@ VCM = 0.55
 # is left out.
 LOADS = {
     "ota": """
-XCI SUM LOADOUT cap_cmim w=73u l=73u
+XCI SUM LOADOUT cap_cmim w=103.2u l=103.2u
 XCIN SUM 0 cap_cmim w=22.8u l=22.8u
 XS5 CSR SUM VDD 0 VDD 0 tgate
-XCS CSR CSL cap_cmim w=36.5u l=36.5u
-XS2 VREFP CSL ENP ENPB VDD 0 tgate
-XS3 VREFN CSL ENN ENNB VDD 0 tgate
-XW1 CSL 0 cparasitic c=40f
+XCS CSR CSL cap_cmim w=51.6u l=51.6u
+XRS CSW CSL 0 rppd w=0.5u l=24u b=3
+XS2 VREFP CSW ENP ENPB VDD 0 tgate
+XS3 VREFN CSW ENN ENNB VDD 0 tgate
+XW1 CSL 0 cparasitic c=60f
+XW5 CSW 0 cparasitic c=20f
+XCL LOADOUT 0 cap_cmim w=32.6u l=32.6u
 XW2 CSR 0 cparasitic c=10f
 XW3 SUM 0 cparasitic c=10f
 XW4 LOADOUT 0 cparasitic c=50f

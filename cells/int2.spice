@@ -3,8 +3,10 @@
 .subckt int2 VDD VSS X1 VCM VREFP VREFN OUT P1 P1B P1D P1DB P2 P2B P2D P2DB
 + RP RPB RN RNB IB
 
-* Cs2 samples x1 on phi1d and returns to VCM on phi2d
-XS6 X1 C2L P1D P1DB VDD VSS tgate
+* Cs2 samples x1 on phi1d and returns to VCM on phi2d. 200 kOhm ahead of S6 (100 ns with
+* Cs2) lets int1 follow the sampling edge instead of being kicked by it.
+XRS2 X1 X1S VSS rppd w=0.5u l=48u b=7
+XS6 X1S C2L P1D P1DB VDD VSS tgate
 XS7 VCM C2L P2D P2DB VDD VSS tgate
 
 * Cd2 sits at VCM on phi1d and takes a reference on phi2d
@@ -29,4 +31,5 @@ XW2 CDL VSS cparasitic c=5f
 XW3 C2R VSS cparasitic c=8f
 XW4 SUM VSS cparasitic c=8f
 XW5 OUT VSS cparasitic c=10f
+XW6 X1S VSS cparasitic c=5f
 .ends int2
