@@ -1,6 +1,8 @@
 """Block simulations that give the model its parameters at the corner."""
 
 import os
+import pathlib
+import re
 import sys
 
 import numpy as np
@@ -27,7 +29,6 @@ VINJ INN OUT dc 0 ac 1 pulse({low} {high} {start} 1n 1n {width} {period})
 .control
 set wr_singlescale
 set wr_vecnames
-{noise}
 alter VVCM acmag = 0
 op
 let offset = v(inn) - v(vcm)
@@ -39,12 +40,63 @@ wrdata step.txt v(out)
 .endc
 """
 
-# the follower's noise at VCM, input-referred and at its output, far past its bandwidth so
-# that the model can fold the wideband part
-NOISE = """noise v(out) VVCM dec 10 0.1 100meg
+# int1's phases as networks held at DC for .noise: the levels of its switch controls and of
+# int2's sampling switches on x1, 1 for on
+PHASES = {
+    "phi2_refp": dict(P1=0, P1D=0, P2=1, P2D=1, RP=1, RN=0),
+    "phi2_refn": dict(P1=0, P1D=0, P2=1, P2D=1, RP=0, RN=1),
+    "phi1": dict(P1=1, P1D=1, P2=0, P2D=0, RP=0, RN=0),
+}
+
+# Sources through the modulator bench's impedances, the trim at the reset code, IB2 into a
+# diode as in the ota bench, and x1 loaded by int2's sampling side and the route to it, with
+# int2's summing node taken as VCM.
+NETWORK_DECK = """
+.param vcm={vcm}
+VDD VDD 0 {vdd}
+VVCM VCMI 0 {{vcm}}
+RVCM VCMI VCM 100
+VREFP VRPI 0 {{vcm+0.3}}
+RREFP VRPI VREFP 100
+VREFN VRNI 0 {{vcm-0.3}}
+RREFN VRNI VREFN 100
+VVIN VINI 0 {{vcm}} ac 1
+RVIN VINI VIN 1k
+VTEST ITEST 0 0.3
+{trim}
+XLOAD2 IB2 IB2 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+{controls}
+XINT1 VDD 0 VIN VCM VREFP VREFN X1 P1 P1B P1D P1DB P2 P2B RP RPB RN RNB
++ TRIM3 TRIM2 TRIM1 TRIM0 IB2 ITEST int1
+XS6 X1 C2L P1D P1DB VDD 0 tgate
+XS7 VCM C2L P2D P2DB VDD 0 tgate
+XS11 C2R VCM P1 P1B VDD 0 tgate
+XS12 C2R VCM P2 P2B VDD 0 tgate
+XCS2 C2R C2L cap_cmim w=18.2u l=18.2u
+XWX1 X1 0 cparasitic c=30f
+XWC2L C2L 0 cparasitic c=10f
+XWC2R C2R 0 cparasitic c=8f
+.control
+op
+let x1 = v(x1)
+echo "x1_v = $&x1"
+noise v({plate},{other}) VVIN dec {points} {start} {stop} 1
 setplot noise1
-wrdata noise.txt inoise_spectrum onoise_spectrum
+set filetype=ascii
+write noise.raw
+.endc
 """
+
+# x1's largest distance from VCM at the operating point, and the sweep
+X1_OFF_VCM = 0.05
+NOISE_START = 0.1
+NOISE_STOP = 3e9
+NOISE_POINTS = 20
+
+# DC feedback of the op-amp, so that both phases have an operating point with x1 near VCM.
+# An inductor, because a resistor large enough to leave the band alone would carry the
+# input pair's gate current into a drop of volts. Its reactance passes Ci1's at 0.05 Hz.
+FEEDBACK = "LDCFEEDBACK {out} {summing} 1T\n"
 
 # Comparator threshold: INP climbs and then falls about VCM, one step in the middle of each
 # reset phase, and Q is read before the next decision. The steps are 0.1 mV within 1 mV of
@@ -86,7 +138,7 @@ def amplifier(name, vdd):
                                  amplifier=instance, load=ota.LOADS[name])
     stop = STEP_START + 2 * STEP_WIDTH
     control = AMPLIFIER_DECK.format(step=STEP, low=-STEP, high=STEP, start=STEP_START, width=STEP_WIDTH,
-                                    period=2 * STEP_WIDTH, stop=stop, noise=NOISE if name == "ota" else "")
+                                    period=2 * STEP_WIDTH, stop=stop)
     run = f"model_{name}"
     figures, _ = spice.run(circuit + control, run)
     if "offset_v" not in figures:
@@ -107,11 +159,6 @@ def amplifier(name, vdd):
         "beta": float(abs(data["v(sum)"][0] / data["v(out)"][0])),
     }
     result.update(slew_rates(measure.read_wrdata(folder / "step.txt"), ota.VCM))
-    if name == "ota":
-        spectrum = measure.read_wrdata(folder / "noise.txt")
-        result["noise_hz"] = measure.column(spectrum, "frequency").tolist()
-        result["noise_v_per_rthz"] = measure.column(spectrum, "inoise_spectrum").tolist()
-        result["output_noise_v_per_rthz"] = measure.column(spectrum, "onoise_spectrum").tolist()
     return result
 
 
@@ -131,6 +178,124 @@ def slew_rates(data, vcm):
             raise ValueError(f"{key}: the step does not cross 20 % and 80 %")
         rates[key] = 0.6 * 2 * STEP / (instants[1][0] - instants[0][0])
     return rates
+
+
+def int1_nodes(text):
+    """int1's op-amp output and summing node, the nets of Cs1, and the op-amp's instance, from the cell."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    found = {}
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0].lower().startswith("x") and words[-1].lower() == "core":
+            found["core"] = words[0]
+            found["summing"], found["out"] = words[4], words[5]
+        elif words[0].lower() == "xcs1":
+            found["plate"], found["other"] = words[1], words[2]
+    missing = {"core", "plate"} - set(found)
+    if missing:
+        raise ValueError(f"int1: no {' and no '.join(sorted(missing))} instance (core, XCS1) found")
+    return found
+
+
+def int1_cell():
+    """int1 with the held op-amp's DC feedback added before its .ends, and its nodes."""
+    text = spice.expand(spice.ROOT / "cells" / "int1.spice")
+    nodes = int1_nodes(text)
+    end = re.search(r"^\.ends\b", text, re.IGNORECASE | re.MULTILINE)
+    if not end:
+        raise ValueError("int1: no .ends")
+    feedback = FEEDBACK.format(out=nodes["out"], summing=nodes["summing"])
+    return text[:end.start()] + feedback + text[end.start():], nodes
+
+
+def network(phase, vdd):
+    """The .noise spectrum of the voltage across Cs1 in one phase: frequency, whole and the op-amp's part."""
+    cell, nodes = int1_cell()
+    levels = PHASES[phase]
+    controls = "\n".join(f"V{pin} {pin} 0 {vdd if on else 0}\nV{pin}B {pin}B 0 {0 if on else vdd}"
+                         for pin, on in levels.items())
+    deck = cell + NETWORK_DECK.format(vcm=ota.VCM, vdd=vdd, trim=production.trim_sources(CODE, vdd),
+                                      controls=controls, plate=f"xint1.{nodes['plate']}",
+                                      other=f"xint1.{nodes['other']}", points=NOISE_POINTS,
+                                      start=NOISE_START, stop=NOISE_STOP)
+    run = f"model_int1_{phase}"
+    figures, _ = spice.run(deck, run)
+    if "x1_v" not in figures or abs(figures["x1_v"] - ota.VCM) > X1_OFF_VCM:
+        raise spice.SimulationError(f"{run}: x1 is {figures.get('x1_v')} V at the operating point, not near VCM")
+    return network_spectra(spice.workdir(run) / "noise.raw", f"xint1.{nodes['core']}.".lower())
+
+
+def noise_columns(path):
+    """The vectors of an ASCII raw file of a .noise run, as (name, array) in the file's order.
+
+    ngspice names some noise sources twice (a model's two flicker terms), so the names
+    are not made keys here. A missing file, a short or complex file, unreadable or
+    infinite numbers raise.
+    """
+    lines = pathlib.Path(path).read_text().splitlines()
+    header = {}
+    for index, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            start = index + 1
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise ValueError(f"{path}: no variables")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no count of variables and points") from None
+    if header.get("Flags") != "real" or count < 2 or points < 2:
+        raise ValueError(f"{path}: not a real table of two or more variables and points")
+    names = [line.split()[1].lower() if len(line.split()) >= 3 else "" for line in lines[start:start + count]]
+    if "" in names or len(lines) <= start + count or lines[start + count].strip() != "Values:":
+        raise ValueError(f"{path}: garbled list of variables")
+    words = " ".join(lines[start + count + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise ValueError(f"{path}: {len(words)} values, not {points} points of {count}")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable number ({error})") from None
+    if np.any(table[:, 0] != np.arange(points)) or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: points out of order or values that are not finite")
+    return [(name, table[:, index + 1]) for index, name in enumerate(names)]
+
+
+def network_spectra(path, opamp):
+    """Frequency, whole density and the op-amp's density (V/rtHz) from a .noise file of every device.
+
+    Each device's own column is taken, not its columns per noise source. The devices whose
+    name holds opamp are the op-amp's. Their squares must add up to the whole.
+    """
+    columns = noise_columns(path)
+    names = [name for name, _ in columns]
+    frequency = [values for name, values in columns if name == "frequency"]
+    whole = [values for name, values in columns if name == "onoise_spectrum"]
+    if not frequency or len(whole) != 1:
+        raise ValueError(f"{path}: no frequency or no single onoise_spectrum")
+    frequency, whole = frequency[0], whole[0]
+    parts = {name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
+    devices = {name for name in parts if not any(name.startswith(other + "_") for other in parts if other != name)}
+    if not devices:
+        raise ValueError(f"{path}: no device's own noise (pts_per_summary missing?)")
+    if any(names.count(name) > 1 for name in devices):
+        raise ValueError(f"{path}: a device's noise written twice")
+    power = {name: values ** 2 for name, values in columns if name in devices}
+    opamp_power = sum((value for name, value in power.items() if opamp in name), np.zeros(frequency.size))
+    if not np.any(opamp_power > 0):
+        raise ValueError(f"{path}: no noise from devices named {opamp}")
+    if np.max(np.abs(sum(power.values()) - whole ** 2) / whole ** 2) > 0.01:
+        raise ValueError(f"{path}: the devices' noise does not add up to the whole")
+    return {"noise_hz": frequency.tolist(), "total_v_per_rthz": whole.tolist(),
+            "opamp_v_per_rthz": np.sqrt(opamp_power).tolist()}
 
 
 def comparator(vdd):
@@ -187,6 +352,7 @@ def simulate():
         "ota": amplifier("ota", vdd),
         "ota2": amplifier("ota2", vdd),
         "comparator": comparator(vdd),
+        "int1": {phase: network(phase, vdd) for phase in PHASES},
     }
     path = spice.workdir("model") / parameters.FILE
     parameters.write(path, values)

@@ -11,10 +11,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import blocks  # noqa: E402
 from meissa import spice  # noqa: E402
-from model import loop, parameters, spectrum  # noqa: E402
+from model import folding, loop, parameters, spectrum  # noqa: E402
 
 CYCLES = 2 ** 20
-BAND = (0.5, 250.0)
+BAND = folding.BAND
 LEVELS_DBFS = (-6.0, -20.0)
 
 # The tone sits on the FFT bin nearest 50 Hz (50.05 Hz), so that the window's side lobes
@@ -42,10 +42,32 @@ def print_parameters(values):
     print(f"comparator_offset_mv = {values.comparator_offset_v * 1e3:.4f}")
     print(f"comparator_hysteresis_mv = {values.comparator_hysteresis_v * 1e3:.4f}")
     print(f"comparator_band_mv = {values.comparator_band_v * 1e3:.4f}")
-    frequency = np.array(values.noise_hz)
-    density = np.array(values.noise_v_per_rthz)
-    inside = (frequency >= BAND[0]) & (frequency <= BAND[1])
-    print(f"ota_noise_band_uvrms = {np.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside])) * 1e6:.3f}")
+    print_int1_noise(values)
+
+
+def uvrms(variance):
+    return np.sqrt(max(variance, 0.0)) * 1e6
+
+
+def print_int1_noise(values):
+    """int1's sampled noise, input-referred, from the .noise of its phase networks (an estimate)."""
+    for name, network in values.networks.items():
+        if name != "phi1":
+            print(f"noise_{name}_uvrms = {uvrms(network.band_variance()):.3f}")
+        print(f"noise_{name}_sample_uvrms = {uvrms(network.parts()['sample']):.2f}")
+    name, network = values.phi2()
+    whole, opamp = network.parts(), network.parts("opamp")
+    parts = {
+        "noise_opamp_band_uvrms": opamp["baseband"],
+        "noise_opamp_folded_uvrms": opamp["folded"],
+        "noise_switches_uvrms": whole["baseband"] + whole["folded"] - opamp["baseband"] - opamp["folded"],
+        "noise_phi1_uvrms": values.networks["phi1"].band_variance(),
+    }
+    print(f"int1 noise from the .noise of its phase networks folded at {loop.CLOCK / 1e3:g} kHz, "
+          f"phi2 from {name}, the worse reference bit (an estimate)")
+    for key, variance in parts.items():
+        print(f"{key} = {uvrms(variance):.3f}")
+    print(f"noise_int1_uvrms = {uvrms(sum(parts.values())):.3f}")
 
 
 def main():
@@ -65,7 +87,7 @@ def main():
 
     main_level, low_level = figures[LEVELS_DBFS[0]], figures[LEVELS_DBFS[1]]
     print(f"model: {CYCLES} clocks, tone {TONE:.3f} Hz, seed {loop.SEED}, Blackman-Harris window, "
-          f"{BAND[0]} to {BAND[1]} Hz; op-amp noise from .noise, an estimate")
+          f"{BAND[0]} to {BAND[1]} Hz; int1's noise from .noise, an estimate")
     print(f"sndr_db = {main_level['sndr_db']:.3f}")
     print(f"noise_uvrms = {main_level['noise_rms'] * loop.VREF * 1e6:.3f}")
     print(f"sndr_m20dbfs_db = {low_level['sndr_db']:.3f}")

@@ -40,13 +40,16 @@ missing or incomplete file stops the bench.
      - added to the input of each integrator in phi2, and to the comparator's threshold
      - follower operating point; comparator decisions on a rising and a falling input
        staircase about VCM
-   * - kT/C
-     - one seeded sample of kT/C for each of Cs1, Cs2 and Cd2 in each phase, at the corner's
+   * - kT/C of Cs2 and Cd2
+     - one seeded sample of kT/C for each of Cs2 and Cd2 in each phase, at the corner's
        temperature
      - none, the capacitor values
-   * - Op-amp noise
-     - seeded coloured noise added to int1's input in phi2
-     - ``.noise`` of the first op-amp as a follower, 0.1 Hz to 100 MHz
+   * - int1's noise
+     - a seeded sequence for each phase, added to int1's input, with the aliased spectrum
+       of the voltage across Cs1. In phi2 the clock takes the sequence of the reference
+       bit it decided.
+     - ``.noise`` of int1's phi1 network and of its phi2 network with either reference
+       bit, 0.1 Hz to 3 GHz
 
 The comparator decides with a threshold that moves by half its hysteresis after each
 decision. Its staircase has 0.1 mV steps within 1 mV of VCM, so offsets and hysteresis
@@ -54,19 +57,70 @@ below that are read as 0.05 mV and 0.1 mV. Near the threshold a decision can dep
 the one before. The bench reports the width of that band (0.4 mV at ff, −20 °C) and the
 model leaves it out.
 
-The op-amp noise is an estimate, because ngspice has no periodic noise analysis. Below
-half the clock rate the samples follow the follower's input-referred spectrum, flicker
-included. Above it, the follower's output noise is integrated to 100 MHz and folded into a
-flat floor, scaled by the ratio of the loop's unity-gain frequency to the op-amp's, because
-the integrator's loop is narrower than the follower's. At tt on the extracted core the
-folded part is about 12 µVrms of the 12.8 µVrms in band, kT/C 3.0 µVrms and the op-amp's
-in-band noise 3.1 µVrms. The folded part is about twice the hand estimate of the op-amp's
-sampled thermal noise, (4/3)·kT/Cc·β·(1 + gm3/gm1), so the stretch row noise (10 µVrms)
-is missed at every corner.
+int1's noise is an estimate, because ngspice has no periodic noise analysis. Each phase is
+simulated as a network held at DC: the int1 cell itself with its switch controls at the
+phase's levels, VIN, VCM and the references through the modulator bench's source
+impedances, IB2 into a diode and x1 loaded by int2's sampling switches, Cs2 and the route.
+The deck adds one element to its copy of the cell, a 1 TH inductor from the op-amp's output
+to its summing node, so that the op-amp has an operating point with x1 at VCM. An
+inductor carries the input pair's gate current without a drop and is noiseless. The
+noise output is the voltage across Cs1 (the nets of its instance ``XCS1``), so the charge
+it leaves, divided by Cs1's charge per volt of input, is that voltage. A later change of
+int1's capacitors or switches is followed by the deck as long as the instances ``XCS1``
+and the one of core keep their names.
+
+The charge on Cs1 at the end of a phase is a sample of that voltage. Its variance is the
+whole spectrum integrated (``model/folding.py``, power law between the points), and the
+sweep must have fallen off at its end: the tail past the last point, taken as falling as
+1/f², may hold at most 1 % of the variance, or the bench stops. Sampled at 256 kHz, the
+spectrum at f below 128 kHz becomes S(f) plus S(k·fs − f) and S(k·fs + f) for every
+k ≥ 1. The in-band part is that aliased spectrum from 0.5 to 250 Hz. For a white spectrum
+much wider than fs it is the variance times 2·249.5/fs, and for a single pole it matches
+the closed form S0·(π·fc/fs)·sinh(2π·fc/fs)/(cosh(2π·fc/fs) − cos(2π·f/fs)) (both in
+``tests/test_folding.py``). The model draws each phase's samples with that aliased
+spectrum, shaped from seeded white samples, so the per-sample variance, the folded floor
+and the op-amp's flicker in band all come out as ``.noise`` gives them. The phi2 sequences
+of the two reference bits are shaped from the same white samples, so the flicker they
+share stays one source when the decision switches between them.
+
+ngspice prints every device's noise when ``.noise`` is given a points-per-summary count,
+and writes each as a vector of the noise plot, for a device and for each of its noise
+sources. The bench writes the plot as an ASCII raw file and adds the squares of the
+devices' own vectors: those inside core are the op-amp's share and the rest the
+switches', the capacitors' series resistance and the sources'. The bench checks that the
+devices add up to the whole within 1 %.
+
+The sndr bench prints int1's parts in band, input-referred, from the phi2 network of the
+worse reference bit (the larger in-band total) and from the phi1 network:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Contents
+   * - noise_opamp_band_uvrms
+     - the op-amp's spectrum inside the band, flicker included
+   * - noise_opamp_folded_uvrms
+     - the op-amp's spectrum folded into the band from around multiples of 256 kHz
+   * - noise_switches_uvrms
+     - phi2's switches, capacitor series resistance and sources, in band and folded
+   * - noise_phi1_uvrms
+     - the whole phi1 network (S1, S4 and Cs1's kT/C), in band and folded
+   * - noise_int1_uvrms
+     - the root sum of squares of the four
+   * - noise_phi2_refp_uvrms, noise_phi2_refn_uvrms
+     - the in-band total of each reference bit's phi2 network
+   * - noise_phi2_refp_sample_uvrms, noise_phi2_refn_sample_uvrms, noise_phi1_sample_uvrms
+     - the rms of one sample
+
+noise_uvrms is the model's in-band noise with the tone, which adds the quantisation noise,
+Cs2's and Cd2's kT/C behind the first integrator, and int1's noise with both bits as the
+decisions pick them. With 2^20 clocks it is read to a few percent.
 
 Not modelled: the gain's change with the output level, ota2's noise, charge injection and
-clock feedthrough of the switches, the switches' own time constants, and the source
-impedance of the references and of VCM. The sndr bench runs at the corners without
+clock feedthrough of the switches, and the switches' own time constants and the source
+impedance of the references and of VCM in the settling. Their noise is in int1's
+networks. The sndr bench runs at the corners without
 mismatch.
 
 The sndr bench

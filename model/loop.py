@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model import folding
+
 # normalised to the reference, +-0.3 V about VCM
 VREF = 0.3
 
@@ -85,52 +87,39 @@ def kt_over_c(capacitance, temperature_c):
     return math.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance) / VREF
 
 
-def coloured(frequency, density, output, count, bandwidth_scale, generator, rate=CLOCK):
-    """Seeded samples, one a clock, of the first op-amp's noise as its integrator samples it.
-
-    density is the follower's input-referred noise and output the noise at its output, both
-    in V/rtHz, one-sided. Below rate / 2 the samples follow density, interpolated in log-log
-    terms. The output noise above rate / 2, which the follower's own closed loop limits,
-    folds down as a flat floor, scaled by bandwidth_scale for the integrator's narrower loop.
-    This is an estimate: ngspice's .noise knows no sampling, and the summing node's noise
-    at the end of phi2 is taken as the follower's output noise.
-    """
-    frequency = np.asarray(frequency, dtype=float)
-    power = np.asarray(density, dtype=float) ** 2
-    grid = np.fft.rfftfreq(count, 1.0 / rate)
-    psd = np.zeros(grid.size)
-    psd[1:] = np.exp(np.interp(np.log(grid[1:]), np.log(frequency), np.log(power)))
-    above = frequency > rate / 2
-    if np.count_nonzero(above) > 1:
-        wideband = np.trapezoid(np.asarray(output, dtype=float)[above] ** 2, frequency[above])
-        psd[1:] += bandwidth_scale * wideband / (rate / 2)
-    white = generator.standard_normal(count)
-    return np.fft.irfft(np.fft.rfft(white) * np.sqrt(psd * rate / 2), n=count)
-
-
 @dataclass
 class Noise:
-    """Per-clock noise, normalised: each capacitor's kT/C in both phases, and the first op-amp's."""
-    cs1: np.ndarray
+    """Per-clock noise, normalised: the kT/C of Cs2 and Cd2 in both phases, and int1's sampled noise.
+
+    int1's noise in each phase is the charge that its .noise network leaves on Cs1, input-referred,
+    drawn as a sequence with the network's aliased spectrum. It holds Cs1's kT/C and the
+    switches' and the op-amp's noise, flicker included (an estimate from .noise). phi2 has one
+    sequence for each reference bit, shaped from the same white samples, and each clock takes
+    the one of its decision, so the op-amp's flicker stays one source.
+    """
     cs2: np.ndarray
     cd2: np.ndarray
-    amplifier: np.ndarray
+    phi1: np.ndarray
+    phi2_refp: np.ndarray
+    phi2_refn: np.ndarray
 
     @classmethod
     def silent(cls, count):
         zero = np.zeros((2, count))
-        return cls(zero, zero, zero, zero[0])
+        return cls(zero, zero, zero[0], zero[0], zero[0])
 
     @classmethod
     def drawn(cls, parameters, count, seed):
         generator = np.random.default_rng(seed)
         temperature = parameters.temperature_c
         draws = {name: generator.standard_normal((2, count)) * kt_over_c(capacitance, temperature)
-                 for name, capacitance in (("cs1", CS1), ("cs2", CS2), ("cd2", CD2))}
-        ota = parameters.ota
-        amplifier = coloured(parameters.noise_hz, parameters.noise_v_per_rthz, parameters.output_noise_v_per_rthz,
-                             count, ota.loop_ugf_hz / ota.gbw_hz, generator) / VREF
-        return cls(amplifier=amplifier, **draws)
+                 for name, capacitance in (("cs2", CS2), ("cd2", CD2))}
+        white = {"phi1": generator.standard_normal(count)}
+        white["phi2_refp"] = white["phi2_refn"] = generator.standard_normal(count)
+        for name, samples in white.items():
+            network = parameters.networks[name]
+            draws[name] = folding.sequence(network.noise_hz, network.total_v_per_rthz, samples, CLOCK) / VREF
+        return cls(**draws)
 
 
 @dataclass
@@ -160,22 +149,22 @@ class Loop:
                    parameters.comparator_hysteresis_v / VREF)
 
 
-def phi1(loop, x1, x2, last, u, noise_cs1, noise_cs2, noise_cd2):
+def phi1(loop, x1, x2, last, u, noise_first, noise_cs2, noise_cd2):
     """Sampling phase: the comparator decides on x2, Cs1 takes the input, Cs2 takes x1 and Cd2 VCM.
 
     Returns the decision and the charges that phi2 will move, in units of Ci times VREF.
     """
     threshold = loop.threshold - 0.5 * loop.hysteresis * last
     v = 1.0 if x2 > threshold else -1.0
-    first = A1 * (u + noise_cs1)
+    first = A1 * (u + noise_first)
     second = A2 * (x1 - loop.sample.error(x1) + noise_cs2) + B2 * noise_cd2
     return v, first, second
 
 
-def phi2(loop, x1, x2, v, first, second, noise_cs1, noise_cs2, noise_cd2, noise_amplifier):
+def phi2(loop, x1, x2, v, first, second, noise_first, noise_cs2, noise_cd2):
     """Integrating phase: both integrators take their charges and the reference that v picks."""
     integrator = loop.first
-    charge = first + A1 * (integrator.offset + noise_amplifier - v + noise_cs1)
+    charge = first + A1 * (integrator.offset + noise_first - v)
     target = (integrator.hold * x1 + charge) / integrator.gain
     x1_next = target - integrator.settling.error(target - x1)
 
@@ -211,11 +200,13 @@ def run(u, parameters=None, seed=SEED, noise=True):
     x1 = x2 = 0.0
     v = -1.0
     x1_peak = x2_peak = 0.0
-    cs1, cs2, cd2 = (part.tolist() for part in (sources.cs1, sources.cs2, sources.cd2))
-    amplifier, inputs = sources.amplifier.tolist(), u.tolist()
+    cs2, cd2 = (part.tolist() for part in (sources.cs2, sources.cd2))
+    sampling, inputs = sources.phi1.tolist(), u.tolist()
+    positive, negative = sources.phi2_refp.tolist(), sources.phi2_refn.tolist()
     for k in range(count):
-        v, first, second = phi1(loop, x1, x2, v, inputs[k], cs1[0][k], cs2[0][k], cd2[0][k])
-        x1, x2 = phi2(loop, x1, x2, v, first, second, cs1[1][k], cs2[1][k], cd2[1][k], amplifier[k])
+        v, first, second = phi1(loop, x1, x2, v, inputs[k], sampling[k], cs2[0][k], cd2[0][k])
+        integrating = positive[k] if v > 0.0 else negative[k]
+        x1, x2 = phi2(loop, x1, x2, v, first, second, integrating, cs2[1][k], cd2[1][k])
         bits[k] = v > 0
         x1_peak = max(x1_peak, abs(x1))
         x2_peak = max(x2_peak, abs(x2))

@@ -5,6 +5,8 @@ import math
 import pathlib
 from dataclasses import dataclass
 
+from model import folding
+
 FILE = "model_parameters.json"
 
 AMPLIFIER_KEYS = ("offset_v", "gain", "gbw_hz", "loop_ugf_hz", "beta", "slew_rise_v_per_s", "slew_fall_v_per_s")
@@ -34,9 +36,28 @@ class Parameters:
     comparator_offset_v: float
     comparator_hysteresis_v: float
     comparator_band_v: float
+    networks: dict
+
+    def phi2(self):
+        """The phi2 network of the reference bit with more in-band noise, and its name."""
+        bits = {name: network for name, network in self.networks.items() if name.startswith("phi2")}
+        name = max(bits, key=lambda key: bits[key].band_variance())
+        return name, bits[name]
+
+
+@dataclass(frozen=True)
+class Network:
+    """The .noise spectrum of the voltage across Cs1 in one phase of int1, one-sided, in V/rtHz."""
     noise_hz: tuple
-    noise_v_per_rthz: tuple
-    output_noise_v_per_rthz: tuple
+    total_v_per_rthz: tuple
+    opamp_v_per_rthz: tuple
+
+    def parts(self, which="total"):
+        return folding.parts(self.noise_hz, getattr(self, f"{which}_v_per_rthz"))
+
+    def band_variance(self):
+        found = self.parts()
+        return found["baseband"] + found["folded"]
 
 
 def number(value, where, positive=False):
@@ -67,18 +88,29 @@ def amplifier(values, name):
     return Amplifier(**found)
 
 
-def spectrum(values):
-    part = section(values, "ota")
-    names = ("noise_hz", "noise_v_per_rthz", "output_noise_v_per_rthz")
-    lists = [part.get(name) for name in names]
+NETWORKS = ("phi2_refp", "phi2_refn", "phi1")
+NETWORK_KEYS = ("noise_hz", "total_v_per_rthz", "opamp_v_per_rthz")
+
+
+def network(values, name):
+    """One of int1's networks, with its sweep checked for the folding."""
+    part = section(section(values, "int1"), name)
+    where = f"int1.{name}"
+    lists = [part.get(key) for key in NETWORK_KEYS]
     if not all(isinstance(found, list) for found in lists) or len({len(found) for found in lists}) != 1 \
             or len(lists[0]) < 2:
-        raise ParameterError("ota." + ", ota.".join(names) + " must be lists of one length, two or more")
-    frequency, density, output = ([number(value, f"ota.{name}", positive=True) for value in found]
-                                  for name, found in zip(names, lists))
-    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
-        raise ParameterError("ota.noise_hz does not increase")
-    return tuple(frequency), tuple(density), tuple(output)
+        raise ParameterError(f"{where}: " + ", ".join(NETWORK_KEYS) + " must be lists of one length, two or more")
+    frequency, total, opamp = ([number(value, f"{where}.{key}", positive=key == "noise_hz") for value in found]
+                               for key, found in zip(NETWORK_KEYS, lists))
+    if any(value < 0 for value in total + opamp):
+        raise ParameterError(f"{where}: a negative noise density")
+    if any(part > whole * (1 + 1e-6) for part, whole in zip(opamp, total)):
+        raise ParameterError(f"{where}: the op-amp's noise exceeds the whole")
+    try:
+        folding.checked(frequency, total)
+    except folding.SpectrumError as error:
+        raise ParameterError(f"{where}: {error}") from None
+    return Network(tuple(frequency), tuple(total), tuple(opamp))
 
 
 def from_dict(values):
@@ -92,7 +124,6 @@ def from_dict(values):
     for key in ("offset_v", "hysteresis_v", "band_v"):
         if key not in comparator:
             raise ParameterError(f"comparator: missing {key}")
-    frequency, density, output = spectrum(values)
     temperature = number(values.get("temperature_c"), "temperature_c")
     if temperature < -273.15:
         raise ParameterError(f"temperature_c: {temperature} is below absolute zero")
@@ -101,7 +132,7 @@ def from_dict(values):
                       comparator_offset_v=number(comparator["offset_v"], "comparator.offset_v"),
                       comparator_hysteresis_v=number(comparator["hysteresis_v"], "comparator.hysteresis_v"),
                       comparator_band_v=number(comparator["band_v"], "comparator.band_v"),
-                      noise_hz=frequency, noise_v_per_rthz=density, output_noise_v_per_rthz=output)
+                      networks={name: network(values, name) for name in NETWORKS})
 
 
 def write(path, values):

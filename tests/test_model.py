@@ -10,15 +10,22 @@ from model import loop, parameters, spectrum
 RATE = loop.CLOCK
 
 
+def network(level=1e-9, corner=1e7):
+    """A single-pole spectrum across Cs1, swept far past its corner."""
+    frequency = np.geomspace(0.1, 1e3 * corner, 200)
+    total = level / np.sqrt(1 + (frequency / corner) ** 2)
+    return {"noise_hz": frequency.tolist(), "total_v_per_rthz": total.tolist(),
+            "opamp_v_per_rthz": (0.5 * total).tolist()}
+
+
 def values(gain=1e9, noise=1e-9):
     """A parameter table with near-ideal blocks, as the block simulations write it."""
     amplifier = {"offset_v": 0.0, "gain": gain, "gbw_hz": 1e9, "loop_ugf_hz": 7e8, "beta": 0.7,
                  "slew_rise_v_per_s": 1e12, "slew_fall_v_per_s": 1e12}
     return {"corner": "tt_1p20V_25C", "temperature_c": 25.0,
-            "ota": {**amplifier, "noise_hz": [0.1, 1e8], "noise_v_per_rthz": [noise, noise],
-                    "output_noise_v_per_rthz": [noise, noise]},
-            "ota2": dict(amplifier),
-            "comparator": {"offset_v": 0.0, "hysteresis_v": 0.0, "band_v": 0.0}}
+            "ota": dict(amplifier), "ota2": dict(amplifier),
+            "comparator": {"offset_v": 0.0, "hysteresis_v": 0.0, "band_v": 0.0},
+            "int1": {"phi2_refp": network(noise), "phi2_refn": network(noise), "phi1": network(noise)}}
 
 
 def band_noise(bits, osr, tone_hz):
@@ -74,6 +81,57 @@ def test_missing_or_garbled_parameters_raise(tmp_path):
     path.write_text(json.dumps(table))
     with pytest.raises(parameters.ParameterError):
         parameters.load(path)
+
+
+def test_missing_garbled_or_short_networks_raise(tmp_path):
+    path = tmp_path / parameters.FILE
+    table = values()
+    del table["int1"]["phi1"]
+    path.write_text(json.dumps(table))
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(path)
+    table = values()
+    table["int1"]["phi2_refn"]["total_v_per_rthz"][3] = "1n"
+    path.write_text(json.dumps(table))
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(path)
+    table = values()
+    table["int1"]["phi2_refp"]["opamp_v_per_rthz"].pop()
+    path.write_text(json.dumps(table))
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(path)
+    table = values()
+    short = network(corner=1e7)
+    table["int1"]["phi1"] = {key: found[:120] for key, found in short.items()}
+    path.write_text(json.dumps(table))
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(path)
+
+
+def test_worse_reference_bit_is_taken_either_way():
+    for loud in ("phi2_refp", "phi2_refn"):
+        table = values()
+        table["int1"][loud] = network(2e-9)
+        name, network_found = parameters.from_dict(table).phi2()
+        assert name == loud
+        assert network_found.total_v_per_rthz[0] == pytest.approx(2e-9)
+
+
+def test_int1_noise_reaches_the_model_from_both_phases():
+    count = 2 ** 14
+    silent = parameters.from_dict(values(noise=1e-15))
+    quiet = loop.Noise.drawn(silent, count, loop.SEED)
+    assert max(np.std(quiet.phi1), np.std(quiet.phi2_refp), np.std(quiet.phi2_refn)) < 1e-6
+    loud = parameters.from_dict(values(noise=1e-9))
+    sources = loop.Noise.drawn(loud, count, loop.SEED)
+    expected = math.sqrt(1e-18 * math.pi / 2 * 1e7) / loop.VREF
+    assert np.std(sources.phi1) == pytest.approx(expected, rel=0.05)
+    assert np.std(sources.phi2_refp) == pytest.approx(expected, rel=0.05)
+    assert abs(np.corrcoef(sources.phi1, sources.phi2_refp)[0, 1]) < 0.05
+    table = values(noise=1e-9)
+    table["int1"]["phi2_refn"] = network(2e-9)
+    sources = loop.Noise.drawn(parameters.from_dict(table), count, loop.SEED)
+    assert np.std(sources.phi2_refn) == pytest.approx(2 * np.std(sources.phi2_refp), rel=1e-3)
 
 
 def test_spectrum_of_a_known_sine_and_noise():
