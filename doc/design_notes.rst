@@ -659,3 +659,19 @@ Ramp judged short of its ends
   at tt (extracted core) the worst deviation, 0.028 % of the span, falls at a filtered
   input of +0.256 V, in the part that was not judged before. The sine there gives 0.040 %
   over 33.3 to 392.9 degrees, and its worst already falls within the first 1024 cycles.
+
+First integrator's noise folded from a follower
+  The model took the first op-amp's noise from the ota bench's follower at VCM: its
+  input-referred spectrum below half the clock rate, and its output noise above it,
+  integrated to 100 MHz, folded as a flat floor and scaled by the loop's unity-gain
+  frequency over the op-amp's. The follower's output keeps noise out to about 20 MHz,
+  which the charge on Cs1 cannot follow, because Cs1 and the switches in series with it
+  low-pass the summing node's noise. The fold was therefore pessimistic by 1.2 to 1.4
+  times, and the stretch row noise was judged on it. The sndr bench now runs
+  ``.noise`` of int1 itself in each phase, with its switches held at the phase's levels
+  and the voltage across Cs1 as the output, and folds that spectrum at 256 kHz (Modulator
+  model, Errors and their sources). The networks hold Cs1's kT/C, so the model no longer
+  adds it. In the sndr bench run outside signoff (schematics, tt) the phi2 network gives
+  233 µV a sample with the VREFP bit and 264 µV with VREFN. Of these the op-amp's noise
+  folds 10.1 and 11.5 µVrms into the band, against 3.2 µVrms of its own noise in band,
+  flicker included.

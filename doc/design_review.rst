@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading and hand calculation against
 specification, and each fault found was shown with a failing case. A second reading of
 the plan added the case R9. The first whole circuit was then reviewed by reading its
 netlists, benches and the waveforms of its CI runs, which added R10 to R16, and a review
-of the sign-off's cost and of what the benches measure added R17, R18 and R20. This table
+of the sign-off's cost and of what the benches measure added R17, R18 and R20, and a
+review of the model's noise estimate added R19. This table
 keeps each finding with the fix that was taken and the test or run that now covers it.
 Severity is as the review graded it. Figures on the extracted core come from ``signoff sim
 signoff/meissa.toml`` of the short benches at the revision that drew core's current
@@ -212,6 +213,34 @@ layout; the others name their run or are from the schematic.
        fcf0dd3: ota 0.523 to 1.283 and Cc/CL up to 0.340, ota2 0.491 to 1.321. The rows
        ota_pz_ratio_low, ota_cc_over_cl and ota2_pz_ratio_low miss and stand in
        signoff/pending with their figures.
+   * - R19
+     - The model folded the first op-amp's noise from a unity follower: the follower's
+       output noise above fs/2, integrated to 100 MHz, times the loop's unity-gain
+       frequency over the op-amp's. The follower keeps noise out to about 20 MHz, which the
+       charge on Cs1 cannot follow, because Cs1 and the switches low-pass it. A ``.noise``
+       of int1's phi2 network built from the project's cells (switches held at their phase
+       levels, schematic core, the charge through S5 as the sampled quantity) gave in band,
+       input-referred, 3.15 µV of op-amp flicker, 10.3 µV of folded op-amp thermal noise
+       (233 µV a sample), 1.9 µV from S2 and S5 and 2.1 µV from phi1's S1 and S4: 11.1 µVrms
+       at tt and 11.05 at ss, 1.08 V, 85 C, where the model gave 13.7 and 15.5, pessimistic
+       by 1.2 to 1.4 times.
+     - major
+     - The sndr bench simulates the int1 cell itself in each phase with ``.noise`` (phi1,
+       and phi2 with either reference bit), the voltage across Cs1 as the output, and
+       every device's noise split into the op-amp's share and the rest. The spectrum is
+       integrated to its fall-off for the per-sample variance and folded at 256 kHz. The
+       model draws each phase's samples with the aliased spectrum, phi2's by the decided
+       bit, in place of the follower fold and of Cs1's analytic kT/C (Design notes, First
+       integrator's noise folded from a follower).
+     - The sndr bench's figures noise_opamp_band_uvrms, noise_opamp_folded_uvrms,
+       noise_switches_uvrms, noise_phi1_uvrms and noise_int1_uvrms, and unit tests of the
+       folding with a white and a single-pole spectrum in closed form, a sweep short of the
+       fall-off and a garbled or missing noise file. ``signoff sim`` of the sndr bench at
+       the four corners on 2a5a29c (core extracted): int1 9.5 to 11.3 µVrms (op-amp folded
+       8.7 to 10.6, in band 2.7 to 3.8, phi2 switches 1.3 to 1.7, phi1 1.8 to 2.2), the
+       model's noise 8.9 to 10.5 µVrms against 11.7 to 14.2 with the fold, SNDR 80.1 to
+       81.6 dB. The stretch row noise still misses at three corners and stands in
+       signoff/pending.
    * - R20
      - The ramp bench swept -0.27 to +0.27 V over exactly its 512 counted cycles, and the
        sinc3 by 64 judged only five outputs, at filtered inputs of -0.168 to +0.102 V. The

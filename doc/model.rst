@@ -141,9 +141,12 @@ two densities as ``model_delta_pct``.
 Results
 -------
 
-From the sndr bench at each corner in the clean-clone CI run of revision 32123eb, with
+From ``signoff sim signoff/meissa.toml sndr`` at each corner on revision 2a5a29c, with
 core extracted from the drawn layout and the other blocks from their schematics. The
-figures are the model's. The run times are from earlier ``signoff sim`` runs of the bench.
+figures are the model's, and int1's noise is an estimate from ``.noise``. The four corners
+ran one after the other on one core in 10.0 minutes of wall time, 112 to 175 s of block
+simulations and 9 to 15 s of model each, beside another simulation on the machine. The
+three ``.noise`` runs of int1 take about 13 s each of the block simulations.
 
 .. list-table::
    :header-rows: 1
@@ -153,32 +156,73 @@ figures are the model's. The run times are from earlier ``signoff sim`` runs of 
      - SNDR, −20 dBFS
      - Noise in band
      - Largest tone
-     - Run time
    * - tt 1.20 V 25 °C
-     - 78.4 dB
-     - 64.4 dB
-     - 12.8 µVrms
-     - −93.3 dBc
-     - 62 s
+     - 80.1 dB
+     - 66.1 dB
+     - 10.5 µVrms
+     - −95.1 dBc
    * - ss 1.08 V 85 °C
-     - 77.5 dB
-     - 63.5 dB
-     - 14.2 µVrms
-     - −92.2 dBc
-     - 67 s
+     - 80.1 dB
+     - 66.1 dB
+     - 10.5 µVrms
+     - −94.4 dBc
    * - ss 1.08 V −20 °C
-     - 79.2 dB
-     - 65.2 dB
-     - 11.7 µVrms
-     - −94.0 dBc
-     - 70 s
+     - 81.6 dB
+     - 67.6 dB
+     - 8.9 µVrms
+     - −95.8 dBc
    * - ff 1.32 V −20 °C
-     - 78.9 dB
-     - 64.9 dB
-     - 12.1 µVrms
-     - −94.1 dBc
-     - 58 s
+     - 80.2 dB
+     - 66.2 dB
+     - 10.4 µVrms
+     - −95.5 dBc
 
-The run times are wall times on a loaded machine at a lower priority. The block
-simulations take 50 to 63 s of them and the two model runs about 5 s each. On the
-schematics at tt the bench gives 77.7 dB and 13.9 µVrms in 23 s.
+int1's parts in the same runs, in µVrms in band, input-referred, with phi2 from the VREFN
+bit, the worse one at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Op-amp in band
+     - Op-amp folded
+     - phi2 switches
+     - phi1
+     - int1
+     - phi2 a sample, VREFP / VREFN
+   * - tt 1.20 V 25 °C
+     - 3.17
+     - 10.58
+     - 1.42
+     - 2.06
+     - 11.33
+     - 218 / 243 µV
+   * - ss 1.08 V 85 °C
+     - 3.78
+     - 10.25
+     - 1.68
+     - 2.23
+     - 11.27
+     - 214 / 236 µV
+   * - ss 1.08 V −20 °C
+     - 3.05
+     - 8.66
+     - 1.40
+     - 1.85
+     - 9.47
+     - 183 / 200 µV
+   * - ff 1.32 V −20 °C
+     - 2.69
+     - 10.36
+     - 1.32
+     - 1.97
+     - 10.96
+     - 224 / 237 µV
+
+The model's noise sits a little below int1's parts, because the loop takes the quieter
+VREFP network in about half the clocks. With the follower fold (the same bench on
+eaf9802) the noise in band was 12.8, 14.2, 11.7 and 12.1 µVrms and the SNDR at −6 dBFS
+78.4, 77.5, 79.2 and 78.9 dB in the order of the table. The stretch row noise (10 µVrms)
+is still missed at tt, at ss 85 °C and at ff, where the op-amp's folded thermal noise
+alone is above 10 µVrms. Run outside signoff on the schematics at tt, the bench gives 79.5 dB and
+11.3 µVrms in 47 s of wall time.

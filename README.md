@@ -69,7 +69,9 @@ bench holds no core, "model" for the Python model with its parameters from block
 simulations at the corner (core extracted), "RTL" for Icarus and "routed" for the
 OpenROAD flow. The worst value is over the four corners (tt 1.20 V 25 C; ss 1.08 V 85 C;
 ss 1.08 V -20 C; ff 1.32 V -20 C) unless the row is held to the typical corner. Mismatch
-rows use fixed-seed samples at typical.
+rows use fixed-seed samples at typical. The rows sndr, sndr at -20 dBFS and noise come
+instead from `signoff sim signoff/meissa.toml sndr` at the four corners on revision 2a5a29c,
+which takes int1's noise from the `.noise` of its phase networks (Design review, R19).
 
 | Row | Limit | Typical | Worst (corner) | Bench | Source |
 |---|---|---|---|---|---|
@@ -113,9 +115,9 @@ rows use fixed-seed samples at typical.
 | dacsel_function (own row) | 0 | 0 | 0 | dacsel | schematic |
 | tgate_ron (own row) | ≤ 10 kOhm | 5.17 kOhm | 6.34 kOhm (ss 85 C) | tgate | schematic |
 | lu_b, wide_space, own rule counts on the drawn core (core configuration) | 0 | 0 | 0 | drc_rules | layout |
-| sndr, -6 dBFS, 50 Hz, 0.5 to 250 Hz | ≥ 74 dB | 78.4 dB | 77.5 dB (ss 85 C) | sndr | model |
-| sndr at -20 dBFS (reported) | | 64.4 dB | 63.5 dB (ss 85 C) | sndr | model |
-| noise, in band (stretch), op-amp noise from .noise, an estimate | ≤ 10 uVrms | 12.8 uVrms | 14.2 uVrms (ss 85 C): misses, pending | sndr | model |
+| sndr, -6 dBFS, 50 Hz, 0.5 to 250 Hz (signoff sim on 2a5a29c) | ≥ 74 dB | 80.1 dB | 80.1 dB (tt) | sndr | model |
+| sndr at -20 dBFS (reported, signoff sim on 2a5a29c) | | 66.1 dB | 66.1 dB (ss 85 C) | sndr | model |
+| noise, in band (stretch), int1's noise from .noise of its phase networks, an estimate (signoff sim on 2a5a29c) | ≤ 10 uVrms | 10.5 uVrms | 10.5 uVrms (tt; also ss 85 C and ff): misses, pending | sndr | model |
 | model_agree, model against transistors, vin -0.24, 0.03, 0.24 V | ≤ 1 % | 0.20 % | 0.20 % (one count of 512) | dc | model, extracted |
 | logic_bench, self-checking testbench, 8,884 checks | 0 | 0 | one run | logic | RTL |
 | logic_reset, outputs unknown after reset | 0 | 0 | one run | logic | RTL |
