@@ -30,7 +30,7 @@ XS2 VREFP CSW ENP ENPB VDD 0 tgate
 XS3 VREFN CSW ENN ENNB VDD 0 tgate
 XW1 CSL 0 cparasitic c=60f
 XW5 CSW 0 cparasitic c=20f
-XCL LOADOUT 0 cap_cmim w=32.6u l=32.6u
+XCL LOADOUT 0 cap_cmim w=30.5u l=30.5u
 XW2 CSR 0 cparasitic c=10f
 XW3 SUM 0 cparasitic c=10f
 XW4 LOADOUT 0 cparasitic c=50f
@@ -49,6 +49,7 @@ XW2 CDL 0 cparasitic c=5f
 XW3 C2R 0 cparasitic c=8f
 XW4 SUM 0 cparasitic c=8f
 XW5 LOADOUT 0 cparasitic c=30f
+XCL2 LOADOUT 0 cap_cmim w=25.8u l=25.8u
 """,
 }
 

@@ -22,9 +22,9 @@ XCS1 CSR CSL cap_cmim w=51.6u l=51.6u
 * Ci1 = 16 pF for a1 = 0.25, top plate on the summing node
 XCI1 SUM OUT cap_cmim w=103.2u l=103.2u
 
-* 1.6 pF on x1. With Rs1 in its path Cs1 has left the op-amp's load by the load pole, so
+* 1.4 pF on x1. With Rs1 in its path Cs1 has left the op-amp's load by the load pole, so
 * this MIM sets the load there, not the switches' resistance at the corner.
-XCL OUT VSS cap_cmim w=32.6u l=32.6u
+XCL OUT VSS cap_cmim w=30.5u l=30.5u
 
 XCORE VDD VSS VCM SUM OUT TRIM3 TRIM2 TRIM1 TRIM0 IB2 ITEST core
 

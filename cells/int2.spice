@@ -23,6 +23,10 @@ XCS2 C2R C2L cap_cmim w=18.2u l=18.2u
 XCD2 C2R CDL cap_cmim w=12.85u l=12.85u
 XCI2 SUM OUT cap_cmim w=36.5u l=36.5u
 
+* 1 pF on x2, so that the load at ota2's load pole is set by capacitors rather than by the
+* switches' resistance at the corner
+XCL2 OUT VSS cap_cmim w=25.8u l=25.8u
+
 XOTA VDD VSS VCM SUM OUT IB ota2
 
 * bottom plates and wiring

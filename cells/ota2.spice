@@ -29,10 +29,10 @@ XM11 G9 G9 G13 G13 sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.
 XM8 G9 IB VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * nulling resistor and Miller capacitor
-* XM9 in its own well tied to N1. Of int2's 1.1 pF load only about 0.6 pF and 34 uS are left
-* at its load pole (18.5 MHz at tt), because the comparator's input filter and the sampling
-* switches sit in series with their capacitors, so Rc*gm6 is set near 4.3 at tt.
-XM9 N1 G9 NC N1 sg13_lv_pmos w=18u l=1u ng=4 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+* XM9 in its own well tied to N1. At the load pole (about 6.8 MHz at tt) int2's load is about
+* 1.85 pF, most of it XCL2 on x2, because the comparator's input filter and the sampling
+* switches hold the rest behind their resistance, so Rc*gm6 is set near 8.2 at tt.
+XM9 N1 G9 NC N1 sg13_lv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * 0.35 pF, as in ota
 XCC OUT NC cap_cmim w=15.2u l=15.2u
 
