@@ -41,16 +41,16 @@ set sizes {
     MS1   pmos  0.15  120    1  kick     VSS      VDD
     MB    nmos  4     16     1  IB1      IB1      VSS
     M5    nmos  4     16     2  TAIL     IB1      VSS
-    M7    nmos  4     16     8  OUT      IB1      VSS
+    M7    nmos  4     16    16  OUT      IB1      VSS
     M8    nmos  4     16     1  G9       IB1      VSS
     M1    nmos  10    10     4  D1       INN      TAIL
     M2    nmos  10    10     4  N1       INP      TAIL
     M3    pmos  10    16     6  D1       D1       VDD
     M4    pmos  10    16     6  N1       D1       VDD
-    M6    pmos  5     1      8  OUT      N1       VDD
+    M6    pmos  5     1     16  OUT      N1       VDD
     M13   pmos  5     1      1  G13      G13      VDD
     M11   pmos  5     1      4  G9       G9       G13
-    M9    pmos  4.375 1      2  N1       G9       NC
+    M9    pmos  3.125 1      4  N1       G9       NC
     DN4   nmos  0.5   4      0  -        -        -
     DN16  nmos  4     16     0  -        -        -
     DN10  nmos  10    10     0  -        -        -
@@ -139,11 +139,11 @@ set floorplan [list \
     [list [list pmirror3 VDD pair [list [lindex $pmos_rows 4] [lindex $pmos_rows 5]] $pmos_stagger]] \
     [list [list pmirror4 VDD pair [list [lindex $pmos_rows 6] [lindex $pmos_rows 7]] $pmos_stagger]] \
     [list [list pmirror5 VDD pair [list [lindex $pmos_rows 8] [lindex $pmos_rows 9]] $pmos_stagger]] \
-    [list {sinks VSS pair {{DN16 M7 M7 M5 MB M7 M7 DN16} {DN16 M7 M7 M8 M5 M7 M7 DN16}}}] \
+    [list {sinks VSS pair {{DN16 M7 M7 M7 M7 M5 MB M7 M7 M7 M7 DN16} {DN16 M7 M7 M7 M7 M8 M5 M7 M7 M7 M7 DN16}}}] \
     [list {input VSS pair {{DN10 M1 M2 M2 M1 DN10} {DN10 M2 M1 M1 M2 DN10}}} \
           {miller none split {CAP}} \
-          {replica G13 down {M11 M11 M11 M11}} {nulling N1 down {M9 M9}} \
-          {stage VDD up {DP1 M6 M6 M6 M6 M13 M6 M6 M6 M6 DP1}}] \
+          {replica G13 down {M11 M11 M11 M11}} {nulling N1 down {M9 M9 M9 M9}} \
+          {stage VDD up {DP1 M6 M6 M6 M6 M6 M6 M6 M6 M13 M6 M6 M6 M6 M6 M6 M6 M6 DP1}}] \
     [list {mirror VDD pair {{DP16 M3 M4 M4 M3 M3 M4 DP16} {DP16 M4 M3 M3 M4 M4 M3 DP16}}}] \
 ]
 
