@@ -80,6 +80,27 @@ Load read at 100 kHz instead of at the load pole
   (extracted core) and the ota2 bench (ota2 from its schematic, biased by the extracted
   core) at the four corners, on fcf0dd3 and, for XM9 at 12u, on ff77cd1.
 
+Cs1 out of the op-amp's load behind Rs1
+  With Rs1 in Cs1's path and the op-amp unchanged, the ota bench read the load at the load
+  pole as 0.90 pF at tt (3.72 pF at 100 kHz), so Cc/CL was 0.46 against the row's 0.22 and
+  the zero fell to 0.42 to 0.49 of the pole. Cutting Cc to 0.18 pF for that load (with M9
+  narrowed to keep the cancelling Rc) put the unity-gain frequency at 5.5 to 5.9 MHz and the
+  phase margin at 45 to 54 degrees (schematic, four corners), because Rc grows as 1/Cc^2 and
+  its pole with Cgs6 comes down to the unity-gain frequency. Bringing the bandwidth back
+  by halving gm1 would double the op-amp's thermal noise power, which the review showed
+  (Q1). XCL gives the op-amp a load that it can cancel instead, and the op-amp's noise
+  bandwidth no longer matters, because Rs1 and Cs1 limit what is sampled.
+
+Second op-amp's load set by its switches
+  ota2's load at its pole was 0.61 pF at tt and ff but 0.33 to 0.46 pF at both ss
+  corners, where the sampling and filter switches hold their capacitors back, so the ratio
+  of zero to pole spread from 0.49 to 1.32 (R18). 1 pF of MIM on x2 (XCL2) and XM9 at 8 um
+  for the heavier load make the load 1.7 to 2.0 pF at every corner. The ratio still spans
+  about 0.69 to 1.39 on the schematic, because Rc*gm6 itself moves from about 7.5 (ff,
+  -20 C, low output) to 12.1 (ss, -20 C, high output): M9 in triode and M6 in weak
+  inversion do not track exactly over process, and M6's Vsg moves with its Vds. That
+  spread is about the width of the row's window, so ota2_pz_ratio_low stays open.
+
 Bias
 ----
 
@@ -599,6 +620,33 @@ Edge kick of the first integrator
   Neither resistor would add noise to the budget. Each one sets the bandwidth of a single
   sampling network, whose sampled noise is kT/C whatever its resistance, and the plan's
   budget already counts Cs1's kT/C in both phases and Cs2's, which is shaped.
+
+  The fix came with the first integrator's redesign for noise (Design review, R19 and
+  Review of the quieter first integrator). Cs1 is now 4 pF and Ci1 16 pF (a1 stays 0.25),
+  with 50 kOhm of rppd (Rs1) between the three signal-side switches and Cs1, a 200 ns time
+  constant that leaves about nine a phase. int2 has 200 kOhm (Rs2) between x1 and its
+  sampling switch S6, where it carries only the phi1 sampling current, so ota2's phi2 load
+  is not touched. Attempt 2's objection is met by a load capacitor rather than by a bypass:
+  x1 carries 1.4 pF of MIM to VSS (XCL). Above about 1 MHz Cs1 is out of the op-amp's
+  load, as in attempt 2, but what is left at the load pole is then set by capacitors (XCL,
+  and Ci1 in series with the op-amp's input capacitance), 2.1 to 2.5 pF over the corners,
+  not by the switches' resistance at the corner. M9 is set for that load.
+
+  The first runs with this network at 8 uA in the second stage showed the reviewer's case
+  (Q4 in the review table): at ss, 1.08 V, -20 C and vin = -0.24 V the reference step
+  drives up to 0.54 V / 50 kOhm, about 11 uA, out of the summing node, which the output
+  must sink through Ci1, while M7 sinks only 8 uA times the untrimmed bias, about 0.65 of
+  target there. The first stage then saturated, M6 cut off and x1 overshot to 0.313 V
+  (112-cycle run of ``benches/settings_study.py --cycles 112 --first 48 --vin=-0.24
+  --settings r5e4trapkr``, schematic core). Two cures were run. Splitting Rs1 into two
+  25 kOhm halves with 4 pF to VSS between them halves the peak current (0.219 V in the same
+  run), but it puts part of Cs1 back into the load at the pole, and the extracted ota bench
+  then gave 56.7 degrees and a zero-over-pole ratio of 1.46 at ff, 1.32 V, -20 C. Doubling
+  the second stage to 16 uA (M6 and M7 at twice the fingers, the same current density, so
+  the replica still holds; M9 at 12.5 um for the cancelling Rc*gm6 of about 14.5 with the
+  larger gm6) gave 0.211 V at ss, 1.08 V, -20 C and 0.216 V at ss, 1.08 V, 85 C, and lifts
+  the load pole from about 5.8 to 8.7 MHz, so the phase margin rises as well. It costs
+  about 9.6 uW at tt, inside the 60 uW target, and it is the circuit now.
 
 Input capacitance missing from the op-amp's load
   The ota bench drives the op-amp's inverting gate through the injection source, so the

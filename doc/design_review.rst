@@ -320,3 +320,77 @@ so the single-bit DAC stays two-level), settling (at least 1.6 us left after the
 closes), noise (neither resistor carries DC, and each adds only its capacitor's kT/C),
 power (1.0 to 1.4 uW at tt, at most 3.4 uW at ff, -20 C), and the stability of the lighter
 loads.
+
+Review of the quieter first integrator
+--------------------------------------
+
+The redesign of the first integrator for noise (R19) changes the architecture: resistors
+in the sampling paths, larger capacitors, a load capacitor on x1 and a stronger second
+stage in the first op-amp. Two plans were reviewed, each by a reviewer who saw only the
+specification and that plan and worked cases with its own small ngspice decks on the kit
+(a stand-in two-stage op-amp, not the drawn one). The first plan cut Cc to about 0.18 pF
+for the lighter load behind Rs1 (Q1 to Q3). The second kept the op-amp and added XCL (Q4
+and Q5). Runs named "signoff sim" are of the ota and ota2 benches on the extracted core
+and the sndr bench on the model, at the four corners, on the revision that drew the 16 uA
+second stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With Cc at 0.18 pF and gm1 set only for a 3 MHz unity-gain frequency, gm1 falls from
+       about 16 to 7 uS, and with the noise bandwidth fixed by Rs1 and Cs1 the sampled
+       op-amp noise power rises as (1 + gm3/gm1)/gm1: 4.5 against 2.95 uV in the
+       reviewer's deck, a total near 6.9 uVrms and 83.8 dB against the 6 uV target.
+     - medium
+     - Cc and gm1 are unchanged. XCL holds the load at the pole instead (Design notes, Cs1
+       out of the op-amp's load behind Rs1).
+     - sndr bench: int1 4.4 to 5.3 uVrms, the model 4.19 to 5.02 uVrms and 86.6 to 88.1
+       dB; own row noise_target.
+   * - Q2
+     - Rs2 placed between Cs2 and the node of its VCM switch would take Cs2 out of ota2's
+       phi2 load above 1.6 MHz and leave M9 set for the wrong load.
+     - low
+     - Rs2 sits between x1 and S6, so it carries only the phi1 sampling current.
+     - int2's netlist; the ota2 bench's phi2 load is as before.
+   * - Q3
+     - The op-amp does not follow the reference step as an exponential: the current into
+       the summing node steps at once to 0.54 V / (Rs1 + Ron), the first stage slews and x1
+       kicks, by 0.22 V at 8 uA in the second stage and 0.13 V at 16 uA in the reviewer's
+       deck.
+     - low
+     - Judged on the transistor loop at every corner, which found Q4.
+     - Q4's runs; rows loop_x1_swing and loop_x1_swing_mismatch in the dc runs.
+   * - Q4
+     - At ss, 1.08 V, -20 C with the bias untrimmed, M7 sinks about 0.65 of its 8 uA, less
+       than the 10 to 11 uA that Rs1 draws at vin = -0.24 V, so the first stage saturates,
+       M6 cuts off and x1 overshoots: -0.38 to -0.31 V in the reviewer's loop, 0.313 V in
+       a 112-cycle run on the project's schematic.
+     - medium
+     - The second stage at 16 uA (M6 and M7 at twice the fingers and the same current
+       density, M9 at 12.5 um): 0.211 V in the same run, and 0.216 V at ss, 1.08 V, 85 C.
+       Splitting Rs1 with a capacitor between its halves also cured it (0.219 V) but cost
+       phase margin at ff (Design notes, Edge kick of the first integrator).
+     - Rows loop_x1_swing and loop_x1_swing_mismatch; signoff sim of the ota bench: phase
+       margin 63.2 to 68.9 degrees, zero over pole 0.750 to 1.341, Cc/CL at most 0.182.
+   * - Q5
+     - A noise budget scaled from the released network by bandwidth alone is too
+       optimistic: the reviewer's deck gives a factor of 2.2 to 2.5 in sampled noise, not
+       the 3 implied, and a total of 6.2 uVrms at ss, 85 C.
+     - medium
+     - The budget is taken from ``.noise`` of int1's own phase networks at each corner,
+       which the sndr bench now does (R19).
+     - sndr bench: op-amp folded 2.6 to 3.1 uV, op-amp in band 2.7 to 3.8 uV, phi2
+       switches 1.2 to 1.5 uV, phi1 1.3 to 1.5 uV.
+
+Not shown by the reviewers and left as they stated them: that Rs1's conductance moves the
+load pole (the ota bench reads the load's conductance at the pole as well), a larger
+offset from S5's charge landing on the summing node (signal-independent), distortion from
+the larger signal current through the bench's source impedance, and start-up and overload
+recovery with XCL (covered by the dc runs from power-up).

@@ -61,10 +61,10 @@ between the bias PMOS array, which feeds IB1, and the input quad, whose TAIL the
 In the channel above the quad, N1 meets the pair's drain, the mirror's drain and XM6's
 gate, and OUT meets XM6's drain and the Miller capacitor's top plate.
 
-The bounding box is 149.5 um by 178.0 um (26,606 um2, the figure ``core.area_um2`` of
-sign-off), 74 % of the first layout's 35,564 um2, although the input pair, the mirror,
-XM6 and the capacitor have grown several times over. The mirror's two lines of 10 um by
-16 um fingers set the width.
+The bounding box is 177.5 um by 191.5 um (33,986 um2, the figure ``core.area_um2`` of
+sign-off). The second stage at 16 uA (Design notes, Edge kick of the first integrator)
+doubled XM6 and XM7 from 26,606 um2: the sixteen XM7 units take a second pair of sink
+lines below the first, and the sixteen XM6 fingers with their replica set the width.
 
 Matching
 --------
@@ -115,8 +115,8 @@ Checks
 
 ``signoff/core.toml`` checks the layout against ``cells/core.spice`` (DRC in the kit's
 deck, LVS, extraction) and runs two benches on the extracted netlist. ``core_ac`` trims
-core at 25 C, loads its output with a 37.8 um square cap_cmim (2.14 pF, the
-integrating-phase load at tt with the input pair's gate on the summing node) and reads the phase margin in unity feedback, as the ota
+core at 25 C, loads its output with a 39.2 um square cap_cmim (2.31 pF, the
+integrating-phase load at the load pole at tt: XCL, and Ci1 in series with the input pair's gate on the summing node) and reads the phase margin in unity feedback, as the ota
 bench does. ``drc_rules`` measures two of the kit's rules in a script of our own on the
 built GDS: every N+ active outside the n-well within 20 um of a contacted substrate tie
 (LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2. Two planted
@@ -129,18 +129,18 @@ singular at some corners, so the core configuration adds a 1e15 Ohm shunt to eve
 (``rshunt``, 1 fA at 1 V).
 
 The core_ac figures on the extracted layout, from ``signoff run signoff/core.toml`` of this
-revision (SIGNOFF PASS, core_pm worst 61.3 degrees at ff):
+revision (SIGNOFF PASS, core_pm worst 64.0 degrees at ff):
 
 =================  ========  ========  ========  =========
 core_ac            tt 25 C   ss 85 C   ss -20 C  ff -20 C
 =================  ========  ========  ========  =========
 trim code          9         13        13        5
-UGF (MHz)          3.38      3.23      3.19      3.49
-phase margin (°)   61.9      61.5      67.5      61.3
-A0 (dB)            73.2      69.5      72.4      76.5
+UGF (MHz)          3.23      3.09      2.93      3.34
+phase margin (°)   64.5      64.1      70.2      64.0
+A0 (dB)            73.2      69.5      72.4      76.4
 =================  ========  ========  ========  =========
 
-``drc_rules`` counts 234 N+ areas, 10 substrate ties, no LU.b violation and no wide-space
+``drc_rules`` counts 246 N+ areas, 11 substrate ties, no LU.b violation and no wide-space
 violation.
 
 The extracted core in the modulator's benches

@@ -139,7 +139,8 @@ set floorplan [list \
     [list [list pmirror3 VDD pair [list [lindex $pmos_rows 4] [lindex $pmos_rows 5]] $pmos_stagger]] \
     [list [list pmirror4 VDD pair [list [lindex $pmos_rows 6] [lindex $pmos_rows 7]] $pmos_stagger]] \
     [list [list pmirror5 VDD pair [list [lindex $pmos_rows 8] [lindex $pmos_rows 9]] $pmos_stagger]] \
-    [list {sinks VSS pair {{DN16 M7 M7 M7 M7 M5 MB M7 M7 M7 M7 DN16} {DN16 M7 M7 M7 M7 M8 M5 M7 M7 M7 M7 DN16}}}] \
+    [list {sinks2 VSS pair {{DN16 M7 M7 M7 M7 DN16} {DN16 M7 M7 M7 M7 DN16}}}] \
+    [list {sinks VSS pair {{DN16 M7 M7 M5 MB M7 M7 DN16} {DN16 M7 M7 M8 M5 M7 M7 DN16}}}] \
     [list {input VSS pair {{DN10 M1 M2 M2 M1 DN10} {DN10 M2 M1 M1 M2 DN10}}} \
           {miller none split {CAP}} \
           {replica G13 down {M11 M11 M11 M11}} {nulling N1 down {M9 M9 M9 M9}} \

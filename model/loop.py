@@ -10,8 +10,8 @@ from model import folding
 # normalised to the reference, +-0.3 V about VCM
 VREF = 0.3
 
-CS1 = 2e-12
-CI1 = 8e-12
+CS1 = 4e-12
+CI1 = 16e-12
 CS2 = 0.5e-12
 CD2 = 0.25e-12
 CI2 = 2e-12
