@@ -1,0 +1,2 @@
+* The cells of bench sndr
+* core, extracted by Magic

@@ -1,0 +1,2 @@
+* The cells of bench step
+* core, extracted by Magic
