@@ -256,9 +256,9 @@ op-amp's bias diode, at 25 °C and the corner's supply. The sndr bench runs the 
 simulations at each corner and then the model for 2^20 clocks of a 50.05 Hz sine, seed 1.
 
 A row that misses its limit stands in signoff/pending with its reason. The trimmed bias
-current moves by about a third from -20 to 85 °C (bias_drift), and no row limits it. The
-op-amp rows include that move, because their benches trim at 25 °C and then run at the
-corner's temperature.
+current moves with temperature (bias_drift, reported), and no row limits it. The op-amp
+rows include that move, because their benches trim at 25 °C and then run at the corner's
+temperature.
 
 .. include:: datasheet_figures.rst
 
