@@ -159,16 +159,19 @@ the production trim is singular on the extracted core.
 ota                 tt 25 C   ss 85 C   ss -20 C  ff -20 C
 ==================  ========  ========  ========  =========
 trim code           9         13        13        5
-phase margin (°)    63.8      66.1      71.2      61.2
-UGF (MHz)           3.12      2.91      2.80      3.29
-PSRR 1 kHz (dB)     74.2      69.3      72.8      77.9
-PSRR 100 kHz (dB)   36.5      35.7      35.1      37.2
-noise (µVrms)       3.13      3.73      2.99      2.67
-pz ratio, least     0.979     0.920     0.743     1.082
-pz ratio, largest   1.188     1.089     0.948     1.346
-Cc/CL               0.194     0.195     0.195     0.194
+phase margin (°)    64.2      64.1      68.9      63.3
+UGF (MHz)           2.90      2.81      2.59      2.96
+PSRR 1 kHz (dB)     73.9      69.2      72.5      77.5
+PSRR 100 kHz (dB)   36.0      35.3      34.6      36.6
+noise (µVrms)       3.13      3.72      2.99      2.67
+pz ratio, least     0.988     0.913     0.750     1.111
+pz ratio, largest   1.173     1.063     0.931     1.342
+Cc/CL               0.180     0.182     0.181     0.178
 headroom (mV)       253       51        43        464
 ==================  ========  ========  ========  =========
+
+The load in this table is int1's phi2 network with Rs1 and XCL, read at the load pole, and
+every one of the ten mismatch samples ran at every corner.
 
 In the first layout the pole-zero ratio missed its upper bound of 1.4 at ff, -20 C (1.498),
 with the output at its low level. N1's wiring raises C1 from about 0.33 pF to 0.43 pF and
