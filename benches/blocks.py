@@ -182,13 +182,7 @@ def slew_rates(data, vcm):
 
 def int1_nodes(text):
     """int1's op-amp output and summing node, the nets of Cs1, and the op-amp's instance, from the cell."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
+    lines = spice.statements(text)
     found = {}
     for line in lines:
         words = [word for word in line.split() if "=" not in word]

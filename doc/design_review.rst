@@ -6,7 +6,8 @@ specification, and each fault found was shown with a failing case. A second read
 the plan added the case R9. The first whole circuit was then reviewed by reading its
 netlists, benches and the waveforms of its CI runs, which added R10 to R16, and a review
 of the sign-off's cost and of what the benches measure added R17, R18 and R20, and a
-review of the model's noise estimate added R19. This table
+review of the model's noise estimate added R19. The redesign of the first integrator that
+followed was reviewed as a changed plan (Q1 to Q5, at the end). This table
 keeps each finding with the fix that was taken and the test or run that now covers it.
 Severity is as the review graded it. Figures on the extracted core come from ``signoff sim
 signoff/meissa.toml`` of the short benches at the revision that drew core's current

@@ -134,8 +134,8 @@ MOS_CELLS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SWITCHES_OFF = {"swigate": 0}
 
 
-def mos_devices(text):
-    """ngspice names of every kit MOS that the top level of a deck instantiates, at any depth."""
+def statements(text):
+    """A netlist's statements: continuations joined, comments dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].strip()
@@ -143,6 +143,12 @@ def mos_devices(text):
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
+    return lines
+
+
+def mos_devices(text):
+    """ngspice names of every kit MOS that the top level of a deck instantiates, at any depth."""
+    lines = statements(text)
 
     cells, top, current = {}, [], None
     for line in lines:
