@@ -321,7 +321,10 @@ def main():
                 for key, value in result.figures.items():
                     writer.writerow([crossing.name, name, key, value])
 
-    misses = []
+    # a bench that logged a failure is a miss even where it printed every figure
+    misses = [f"{name} at {crossing.name}: {results[crossing.name, name].failure}"
+              for crossing in crossings for name in BENCHES
+              if results[crossing.name, name].failure and results[crossing.name, name].figures]
     for crossing in crossings:
         for row in rows:
             bench, key = row["figure"].split(".")

@@ -68,38 +68,39 @@ Results
 -------
 
 Figures as printed by the benches with core extracted from its layout (the leaves of the
-ota bench's tt run in a signoff run of ``signoff/meissa.toml`` at this revision's layout,
-every other cell from its schematic), in one run of the command above with
-``--parallel 1``. Every judged figure meets its row.
+ota bench's run in ``signoff sim`` of ``signoff/meissa.toml`` at the revision that drew the
+16 uA second stage, every other cell from its schematic), in one run of the command above
+with two benches at a time (1144 s wall). The integrators carry Rs1, XCL, Rs2 and XCL2,
+and the op-amp benches read the load at the load pole. Every judged figure meets its row.
 
 ==========================  =======  =================  ================  =================  ================  =================  =================
 figure                      limit    ss_bcs_1p08V_m20C  ff_wcs_1p08V_85C  ff_wcs_1p32V_m20C  ss_bcs_1p32V_85C  sf_typ_1p08V_m20C  fs_typ_1p08V_m20C
 ==========================  =======  =================  ================  =================  ================  =================  =================
-startup.settle_us           <= 50    5.33106            8.16039           4.67248            4.55338           5.14195            4.86668
+startup.settle_us           <= 50    5.2612             8.15497           4.66298            4.51175           5.13803            4.86276
 trim.cascode_margin_mv      >= 0     26.51              32.15             31.21              34.21             31.33              34.23
 trim.code                            8                  10                10                 8                 10                 8
-trim.drift_pct                       32.78              36.83             36.94              32.95             32.17              32.49
-trim.error_pct              <= 5     0.0773             0.1553            0.728              1.145             0.812              1.7
+trim.drift_pct                       32.78              36.8              36.9               32.94             32.17              32.47
+trim.error_pct              <= 5     0.082              0.2013            0.681              1.14              0.804              1.725
 trim.itest_ua                        1.0059             0.92203           0.92203            1.0059            0.93141            0.98877
-ota.cc_over_cl              <= 0.22  0.1945             0.1944            0.1943             0.1945            0.1944             0.1944
-ota.headroom_mv             >= 0     41.4110            236.8550          462.1790           282.4250          178.3940           88.0290
-ota.noise_uvrms             <= 8     2.991              3.444             2.666              3.638             2.880              2.866
-ota.pm_deg                  >= 55    66.9660            62.1268           64.7645            59.3892           65.9212            67.7270
-ota.psrr_1k_db              >= 55    73.2594            69.4622           76.8801            71.2949           73.5715            73.5196
-ota.pz_ratio_max            <= 1.4   1.0591             1.1974            1.2085             1.3271            1.1072             1.0342
-ota.pz_ratio_min            >= 0.7   0.8320             1.0170            0.9720             1.1371            0.8740             0.8134
-ota.rc_gm6_mid                       13.8991            11.0771           11.1623            11.0006           12.7264            13.4830
-ota.ugf_mhz                 >= 2     3.2008             3.0945            2.9328             3.3836            3.0342             3.0538
-ota2.headroom_mv            >= 0     41.4190            236.8120          462.1670           282.4210          178.3920           88.0150
-ota2.pm_deg                 >= 55    75.2908            75.7203           75.1000            71.7285           75.5715            76.7070
-ota2.pz_ratio_max           <= 1.4   1.0190             1.2017            1.2091             1.3120            1.0823             1.0088
-ota2.pz_ratio_min           >= 0.7   0.7874             1.0056            0.9541             1.1089            0.8394             0.7800
-ota2.rc_gm6_mid                      7.7366             6.1973            6.2729             6.1094            7.1329             7.5177
-ota2.ugf_mhz                >= 2     3.5126             3.1733            3.0977             3.6016            3.2452             3.3021
-clkgen.gap_max_ns           <= 30    10.175             10.8031           9.93084            7.90323           10.3124            10.4404
-clkgen.gap_min_ns           >= 3     9.73205            10.5545           9.74912            7.67741           9.94705            10.0742
-clkgen.lag_min_ns           >= 2     4.64363            5.04931           4.75867            3.71213           4.45751            5.11653
-comparator.decision_ns      <= 50    1.7659             0.8874            0.6377             1.0022            1.3051             1.2009
+ota.cc_over_cl              <= 0.22  0.1796             0.1805            0.1796             0.1798            0.1794             0.1799
+ota.headroom_mv             >= 0     41.2410            236.9750          462.2140           282.4360          178.4010           88.0480
+ota.noise_uvrms             <= 8     2.988              3.440             2.665              3.634             2.878              2.863
+ota.pm_deg                  >= 55    65.6471            62.4158           66.2704            60.0481           66.0938            66.7876
+ota.psrr_1k_db              >= 55    73.0135            69.4387           76.4295            71.1883           73.2793            73.2490
+ota.pz_ratio_max            <= 1.4   1.0559             1.1852            1.1921             1.3046            1.1048             1.0260
+ota.pz_ratio_min            >= 0.7   0.8563             1.0237            0.9829             1.1364            0.8982             0.8312
+ota.rc_gm6_mid                       18.9753            15.0664           15.0893            15.1258           17.2748            18.4446
+ota.ugf_mhz                 >= 2     2.9278             2.9499            2.6930             3.1834            2.7649             2.8092
+ota2.headroom_mv            >= 0     41.4190            236.8110          462.1660           282.4200          178.3920           88.0210
+ota2.pm_deg                 >= 55    67.6658            68.7246           67.2468            65.0205           67.9324            69.3542
+ota2.pz_ratio_max           <= 1.4   1.0176             1.1434            1.2151             1.2317            1.0919             0.9858
+ota2.pz_ratio_min           >= 0.7   0.7836             0.9755            0.9796             1.0564            0.8692             0.7833
+ota2.rc_gm6_mid                      10.8697            8.4228            8.3457             8.6429            9.6355             10.4497
+ota2.ugf_mhz                >= 2     3.5678             3.1351            3.0378             3.5693            3.2217             3.3261
+clkgen.gap_max_ns           <= 30    9.98283            10.6913           9.85565            7.7823            10.1686            10.2897
+clkgen.gap_min_ns           >= 3     9.54782            10.4464           9.6786             7.55179           9.80033            9.92992
+clkgen.lag_min_ns           >= 2     4.64698            5.05114           4.75873            3.71707           4.45007            5.11593
+comparator.decision_ns      <= 50    9.0921             3.8463            3.0750             4.7422            5.8847             5.3061
 comparator.hold_errors      <= 0     0                  0                 0                  0                 0                  0
 comparator.wrong_decisions  <= 0     0                  0                 0                  0                 0                  0
 tgate.ron_max_kohm          <= 10    6.09996            4.74081           2.59802            4.7597            4.40118            4.99712
@@ -108,17 +109,19 @@ dacsel.wrong_enables        <= 0     0                  0                 0     
 
 The op-amps print nearly the same headroom because their nulling-resistor branches are
 alike and both run at 1 uA. The figures closest to their limits are the headroom at
-ss_bcs_1p08V_m20C (41.4 mV), the first op-amp's phase margin at ss_bcs_1p32V_85C
-(59.4 degrees) and the clock lag at ss_bcs_1p32V_85C (3.71 ns). The trim bench runs at
-every crossing now: the singular matrix at fs_typ_1p08V_m20C of the first cut came from
-cascodes in triode (Design notes, Cascodes out of saturation at ss, 85 C), and the
-smallest cascode margin at the crossings is 26.5 mV.
-
-The pole-zero and Cc/CL figures of ota and ota2 in this table were read with the load at
-100 kHz, and ota2's XM9 was then 12u. Both benches now read the load at the load pole and
-XM9 is 18u (Design review, R18). The crossings have not been run again since.
+ss_bcs_1p08V_m20C (41.2 mV), the first op-amp's phase margin at ss_bcs_1p32V_85C
+(60.0 degrees) and the clock lag at ss_bcs_1p32V_85C (3.72 ns). Both op-amps' pole-zero
+ratios stay inside 0.78 to 1.31 at the crossings, which lie inside the spread of the
+locked corners, where ota2's ratio falls to 0.681 at ss, 1.08 V, -20 C (signoff/pending).
 
 Misses
 ------
 
-None at the six crossings.
+The comparator bench at ff_wcs_1p08V_85C and ff_wcs_1p32V_m20C logged "singular matrix"
+(at nodes q and xclk.t2) at its first operating point, with the KLU solver that the
+modulator's settings now give it. ngspice went on by dynamic gmin stepping, the transient
+ran to its end, and every figure meets its row (decision 3.85 and 3.08 ns, no wrong
+decision, no hold error). The run printed "no misses", because the script then judged only the rows. It now counts a
+logged failure as a miss even where the figures came out, so these two stand as listed
+misses. The cause in the solver's path has
+not been mended.
