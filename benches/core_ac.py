@@ -12,10 +12,10 @@ sys.path.insert(0, BENCHES)
 from meissa import measure, production, spice  # noqa: E402
 from ota import VCM, read_ac  # noqa: E402
 
-# 2.31 pF, the integrating-phase load at the load pole that the ota bench prints as load_pf at
+# 2.26 pF, the integrating-phase load at the load pole that the ota bench prints as load_pf at
 # tt: XCL, and Ci1 in series with the op-amp's own input capacitance on the summing node,
 # because Cs1 has left the load behind Rs1 by then
-LOAD_SIDE_UM = 39.2
+LOAD_SIDE_UM = 38.8
 
 # The inner nodes of the drawn resistor's series segments make the first operating-point
 # matrix singular at ss, 85 C. A 1e15 Ohm shunt on every node (1 fA at 1 V) removes that

@@ -30,7 +30,7 @@ XS2 VREFP CSW ENP ENPB VDD 0 tgate
 XS3 VREFN CSW ENN ENNB VDD 0 tgate
 XW1 CSL 0 cparasitic c=60f
 XW5 CSW 0 cparasitic c=20f
-XCL LOADOUT 0 cap_cmim w=30.5u l=30.5u
+XCL LOADOUT 0 cap_cmim w=29.95u l=29.95u
 XW2 CSR 0 cparasitic c=10f
 XW3 SUM 0 cparasitic c=10f
 XW4 LOADOUT 0 cparasitic c=50f

@@ -22,9 +22,10 @@ XCS1 CSR CSL cap_cmim w=51.6u l=51.6u
 * Ci1 = 16 pF for a1 = 0.25, top plate on the summing node
 XCI1 SUM OUT cap_cmim w=103.2u l=103.2u
 
-* 1.4 pF on x1. With Rs1 in its path Cs1 has left the op-amp's load by the load pole, so
-* this MIM sets the load there, not the switches' resistance at the corner.
-XCL OUT VSS cap_cmim w=30.5u l=30.5u
+* 1.35 pF on x1. With Rs1 in its path Cs1 has left the op-amp's load by the load pole, so
+* this MIM sets the load there, not the switches' resistance at the corner. Its value
+* centres the first op-amp's zero-over-pole ratio in the 0.7 to 1.4 window.
+XCL OUT VSS cap_cmim w=29.95u l=29.95u
 
 XCORE VDD VSS VCM SUM OUT TRIM3 TRIM2 TRIM1 TRIM0 IB2 ITEST core
 

@@ -65,7 +65,7 @@ int1 samples VIN onto Cs1 (4 pF) and integrates onto Ci1 (16 pF), so a1 stays 0.
 50 kOhm of rppd (Rs1) sits between Cs1's signal-side plate and the three signal-side
 switches (S1 for VIN, S2 and S3 for the references). The reference step at φ2d and the
 op-amp's noise therefore reach Cs1 through an RC of about 200 ns, against a phase of about
-1.95 us. At the op-amp's load pole Rs1 takes Cs1 out of the load, and x1 carries 1.4 pF
+1.95 us. At the op-amp's load pole Rs1 takes Cs1 out of the load, and x1 carries 1.35 pF
 of MIM to VSS (XCL), so that the load at the pole is set by capacitors after Cs1 has left
 it.
 

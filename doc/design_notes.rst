@@ -627,7 +627,7 @@ Edge kick of the first integrator
   constant that leaves about nine a phase. int2 has 200 kOhm (Rs2) between x1 and its
   sampling switch S6, where it carries only the phi1 sampling current, so ota2's phi2 load
   is not touched. Attempt 2's objection is met by a load capacitor rather than by a bypass:
-  x1 carries 1.4 pF of MIM to VSS (XCL). Above about 1 MHz Cs1 is out of the op-amp's
+  x1 carries 1.35 pF of MIM to VSS (XCL). Above about 1 MHz Cs1 is out of the op-amp's
   load, as in attempt 2, but what is left at the load pole is then set by capacitors (XCL,
   and Ci1 in series with the op-amp's input capacitance), 2.1 to 2.5 pF over the corners,
   not by the switches' resistance at the corner. M9 is set for that load.

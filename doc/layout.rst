@@ -115,7 +115,7 @@ Checks
 
 ``signoff/core.toml`` checks the layout against ``cells/core.spice`` (DRC in the kit's
 deck, LVS, extraction) and runs two benches on the extracted netlist. ``core_ac`` trims
-core at 25 C, loads its output with a 39.2 um square cap_cmim (2.31 pF, the
+core at 25 C, loads its output with a 38.8 um square cap_cmim (2.26 pF, the
 integrating-phase load at the load pole at tt: XCL, and Ci1 in series with the input pair's gate on the summing node) and reads the phase margin in unity feedback, as the ota
 bench does. ``drc_rules`` measures two of the kit's rules in a script of our own on the
 built GDS: every N+ active outside the n-well within 20 um of a contacted substrate tie
@@ -129,14 +129,14 @@ singular at some corners, so the core configuration adds a 1e15 Ohm shunt to eve
 (``rshunt``, 1 fA at 1 V).
 
 The core_ac figures on the extracted layout, from ``signoff run signoff/core.toml`` of this
-revision (SIGNOFF PASS, core_pm worst 64.0 degrees at ff):
+revision (SIGNOFF PASS, core_pm worst 64.3 degrees at ff):
 
 =================  ========  ========  ========  =========
 core_ac            tt 25 C   ss 85 C   ss -20 C  ff -20 C
 =================  ========  ========  ========  =========
 trim code          9         13        13        5
-UGF (MHz)          3.23      3.09      2.93      3.34
-phase margin (°)   64.5      64.1      70.2      64.0
+UGF (MHz)          3.23      3.10      2.93      3.34
+phase margin (°)   64.9      64.4      70.5      64.3
 A0 (dB)            73.2      69.5      72.4      76.4
 =================  ========  ========  ========  =========
 

@@ -317,7 +317,10 @@ def conversion_error(data, period, first, count, delay=0, ratio=64, full_scale=F
 
 # loop health
 
-DECISION_WINDOW = 20e-9
+# A change of Q this soon after a LAT rise is that decision. The comparator's row allows
+# 50 ns for 1 mV, and a smaller input regenerates longer: at ss, 1.08 V, -20 C an x2 within
+# 0.5 mV of VCM took 21 ns.
+DECISION_WINDOW = 50e-9
 X2_BEFORE = 30e-9
 Q_AFTER = 100e-9
 CLEAR_MARGIN = 0.02
@@ -343,7 +346,7 @@ def crossings(times, values, level, direction=0):
 
 
 def unexpected_changes(times, q, edges, start, stop, level):
-    """Changes of Q through level between start and stop that fall outside the 20 ns after an edge."""
+    """Changes of Q through level between start and stop that fall outside the decision window after an edge."""
     changes = crossings(times, q, level)
     changes = changes[(changes >= start) & (changes <= stop)]
     after = changes[:, None] - np.asarray(edges)[None, :]
@@ -406,7 +409,7 @@ def loop_health(data, vdd, first, count):
       first counted LAT rise and the one after the last, edge transients included;
     - x1_settled_v, x2_settled_v: the largest |x - vcm| at the ends of the
       phases, 50 ns before each LAT rise and fall in that span;
-    - q_flips: changes of Q in that span that do not fall within 20 ns after a
+    - q_flips: changes of Q in that span that do not fall within 50 ns after a
       LAT rise;
     - wrong_decisions: decisions whose Q, 100 ns after LAT rises, differs from
       the sign of x2 - vcm 30 ns before, where that exceeds 20 mV.

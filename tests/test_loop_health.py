@@ -58,10 +58,20 @@ def test_wrong_decisions_counted_only_beyond_20_mv():
 def test_flip_away_from_a_decision():
     bits = [0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0]
     levels = [0.1 if bit else -0.1 for bit in bits]
-    # one flip and back at LAT's fall, one inside the 20 ns after a rise (allowed)
-    data = run(levels, bits, flips=(4 * PERIOD + PERIOD / 2 + 1e-9, 6 * PERIOD + 8e-9))
+    # one flip and back at LAT's fall, and one that starts 30 ns after a rise (a slow
+    # decision, allowed) but returns 70 ns after it (counted)
+    data = run(levels, bits, flips=(4 * PERIOD + PERIOD / 2 + 1e-9, 6 * PERIOD + 30e-9))
     figures = loop_health(data, VDD, 2, 8)
     assert figures["q_flips"] == 3
+
+
+def test_change_just_past_the_decision_window_counts():
+    bits = [0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0]
+    levels = [0.1 if bit else -0.1 for bit in bits]
+    late = loop_health(run(levels, bits, flips=(6 * PERIOD + 55e-9,)), VDD, 2, 8)
+    slow = loop_health(run(levels, bits, flips=(6 * PERIOD + 45e-9,)), VDD, 2, 8)
+    assert late["q_flips"] == 2
+    assert slow["q_flips"] == 1
 
 
 def test_swing_is_taken_about_vcm_both_ways():
