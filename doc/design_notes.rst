@@ -553,6 +553,15 @@ Planted op-amp fault lost with the drawn core
   width 0.4375 um for 4.375 um), built with ``make layout``; at tt and ff it leaves 5
   degrees of phase margin, and the ota_pm row catches it.
 
+Slow decision counted as a flip
+  The dc run at ss, 1.08 V, -20 C and vin = -0.24 V of the clean-clone CI of cc5abd9
+  counted one flip. Its waveform shows a decision, not a flip: x2 was within 0.5 mV of
+  VCM at the LAT rise, and the StrongARM, slowed by the 100 fF on its outputs (Latch
+  decided by the solver's step), took Q to the new value 20.9 ns after the rise. The loop
+  bench took any change of Q later than 20 ns after a rise as a flip, a window chosen when
+  decisions took 1 to 2 ns. It now takes the comparator row's 50 ns for a 1 mV decision,
+  and the unit tests place a change at 45 ns (a decision) and at 55 ns (a flip).
+
 Edge kick of the first integrator
   With the loop working, the dc runs still show x1 leaving VCM +- 0.30 V for a few tens of
   nanoseconds at the start of phi2d: at tt with vin = 0.24 V, x1 falls from 0.01 V to
