@@ -41,8 +41,8 @@ NAMED_UNITS = {"load_us": "uS"}
 
 NOISE_BUDGET = {
     "noise_opamp_band_uvrms": "first op-amp, in-band noise",
-    "noise_opamp_folded_uvrms": "first op-amp, wideband noise folded by the sampling",
-    "noise_switches_uvrms": "switches",
+    "noise_opamp_folded_uvrms": "first op-amp, wideband noise that int1's phi2 network samples, folded",
+    "noise_switches_uvrms": "int1's phi2 switches and resistors",
     "noise_phi1_uvrms": "int1's phi1 network, from .noise",
     "noise_int1_uvrms": "first integrator, from .noise of its phi2 and phi1 networks",
     "noise_uvrms": "total in-band input noise",
@@ -111,7 +111,6 @@ DESIGNER = {
         Designer("sndr", "largest_tone_dbc", "Largest in-band tone", "sndr"),
         Designer("sndr", "x1_peak_v", "x1's largest state on the model", "sndr"),
         Designer("sndr", "x2_peak_v", "x2's largest state on the model", "sndr"),
-        Designer("sndr", "ota_noise_band_uvrms", "First op-amp's in-band noise, as the model takes it", "sndr"),
         Designer("sndr", "ota_gain_db", "First op-amp's gain, as the model takes it", "sndr"),
         Designer("sndr", "ota_loop_ugf_mhz", "First op-amp's loop unity-gain frequency in int1", "sndr"),
         Designer("sndr", "ota_slew_fall_v_per_us", "First op-amp's falling slew rate", "sndr"),

@@ -553,6 +553,18 @@ Planted op-amp fault lost with the drawn core
   width 0.4375 um for 4.375 um), built with ``make layout``; at tt and ff it leaves 5
   degrees of phase margin, and the ota_pm row catches it.
 
+Solver stop in the sine run
+  In the clean-clone CI of cc5abd9 (the redesigned integrators, XCL at 1.4 pF) the sine
+  run stopped with "timestep too small" at 1.910 ms, in cycle 489 at tt, and a rerun of the
+  same deck with int1's, int2's and clkgen's phase nodes saved stopped at the same instant.
+  It came 9 ns after a CLK fall, where clkgen begins to take P1 down, with every node of
+  int1 and int2 quiet and no switch yet moving, and ngspice recorded no cause. The cause
+  was not found. XCL then went to 1.35 pF to centre the first op-amp's zero-over-pole
+  window, which also moved the solver's time points, and the sine of the clean-clone CI of
+  6d048b5 ran to its end (0.065 %), as did every dc run and the ramp. Because the cause is
+  not known, a later change to the modulator can meet such a stop again; the bench then
+  fails, as a check that cannot run must.
+
 Slow decision counted as a flip
   The dc run at ss, 1.08 V, -20 C and vin = -0.24 V of the clean-clone CI of cc5abd9
   counted one flip. Its waveform shows a decision, not a flip: x2 was within 0.5 mV of

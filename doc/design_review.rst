@@ -331,9 +331,9 @@ stage in the first op-amp. Two plans were reviewed, each by a reviewer who saw o
 specification and that plan and worked cases with its own small ngspice decks on the kit
 (a stand-in two-stage op-amp, not the drawn one). The first plan cut Cc to about 0.18 pF
 for the lighter load behind Rs1 (Q1 to Q3). The second kept the op-amp and added XCL (Q4
-and Q5). Runs named "signoff sim" are of the ota and ota2 benches on the extracted core
-and the sndr bench on the model, at the four corners, on the revision that drew the 16 uA
-second stage.
+and Q5). The figures under Covered by are from the clean-clone CI of 6d048b5 (ota and ota2
+benches on the extracted core, sndr bench on the model, dc runs on the extracted core),
+unless the cell names its run.
 
 .. list-table::
    :header-rows: 1
@@ -352,7 +352,7 @@ second stage.
      - medium
      - Cc and gm1 are unchanged. XCL holds the load at the pole instead (Design notes, Cs1
        out of the op-amp's load behind Rs1).
-     - sndr bench: int1 4.4 to 5.3 uVrms, the model 4.19 to 5.02 uVrms and 86.6 to 88.1
+     - sndr bench: int1 4.40 to 5.27 uVrms, the model 4.22 to 5.02 uVrms and 86.6 to 88.1
        dB; own row noise_target.
    * - Q2
      - Rs2 placed between Cs2 and the node of its VCM switch would take Cs2 out of ota2's
@@ -378,8 +378,9 @@ second stage.
        density, M9 at 12.5 um): 0.211 V in the same run, and 0.216 V at ss, 1.08 V, 85 C.
        Splitting Rs1 with a capacitor between its halves also cured it (0.219 V) but cost
        phase margin at ff (Design notes, Edge kick of the first integrator).
-     - Rows loop_x1_swing and loop_x1_swing_mismatch; signoff sim of the ota bench: phase
-       margin 63.2 to 68.9 degrees, zero over pole 0.750 to 1.341, Cc/CL at most 0.182.
+     - Rows loop_x1_swing and loop_x1_swing_mismatch (x1 within 0.244 V, 0.254 V in the
+       mismatch samples); the ota bench with XCL at 1.35 pF: phase margin 63.6 to 69.3
+       degrees, zero over pole 0.737 to 1.318, Cc/CL at most 0.186.
    * - Q5
      - A noise budget scaled from the released network by bandwidth alone is too
        optimistic: the reviewer's deck gives a factor of 2.2 to 2.5 in sampled noise, not

@@ -24,21 +24,22 @@ take no tracks.
 
 The rows, from the bottom up:
 
-=====  ================================================================================
-Row    Segments
-=====  ================================================================================
-1      start-up pull-up XMS1 (120 um long), and XMCP beside it
-2 to 5 bias NMOS array: XMN1, XMN2, XMCN, XMS2 and the trim segments XMT0 to XMT1,
-       seven lines of 26 units of 0.5 um by 4 um with a dummy at each end
-6      NMOS cascodes XMN2C, XMTC, XMCU, XMCNC; XMS3, XMS4 and the trim switches; XR and
-       XRN; the PMOS cascodes XMP3C, XMP4C, XMQC, XMO1C to XMO3C, each in its own well
-7 to 11 bias PMOS array: XMP3, XMP4, XMCS, XMQ and XMO1 to XMO3, ten lines of six units of
-       0.5 um by 16 um with a dummy at each end
-12     op-amp sinks XM7, XM5, XMB and XM8, two lines of 4 um by 16 um units
-13     input quad XM1, XM2; the Miller capacitor; XM11 and XM9 in their own wells; XM6
-       with XM13
-14     mirror XM3, XM4, two lines of 10 um by 16 um units
-=====  ================================================================================
+=======  ================================================================================
+Row      Segments
+=======  ================================================================================
+1        start-up pull-up XMS1 (120 um long), and XMCP beside it
+2 to 5   bias NMOS array: XMN1, XMN2, XMCN, XMS2 and the trim segments XMT0 to XMT1,
+         seven lines of 26 units of 0.5 um by 4 um with a dummy at each end
+6        NMOS cascodes XMN2C, XMTC, XMCU, XMCNC; XMS3, XMS4 and the trim switches; XR and
+         XRN; the PMOS cascodes XMP3C, XMP4C, XMQC, XMO1C to XMO3C, each in its own well
+7 to 11  bias PMOS array: XMP3, XMP4, XMCS, XMQ and XMO1 to XMO3, ten lines of six units of
+         0.5 um by 16 um with a dummy at each end
+12       eight of the op-amp's sixteen XM7 units, two lines of 4 um by 16 um units
+13       the other eight XM7 units with XM5, XMB and XM8, two lines of the same units
+14       input quad XM1, XM2; the Miller capacitor; XM11 and XM9 in their own wells; the
+         sixteen XM6 fingers with XM13 in their middle
+15       mirror XM3, XM4, two lines of 10 um by 16 um units
+=======  ================================================================================
 
 Between two rows runs a routing channel of Metal3 tracks. A terminal drops on Metal2 to
 its net's track in the channel that its line faces, and a Via2 joins them. All terminals
@@ -149,9 +150,9 @@ The extracted core in the modulator's benches
 ``signoff/meissa.toml`` gives core its layout, so every bench that holds core simulates
 the extracted, flat netlist. The ota bench finds the Miller capacitor, the devices on the
 load-pole node N1 (every finger, by its nets) and N1's wiring there, and adds that wiring
-(97 fF of plain capacitance, a quarter of it to OUT) to C1. The figures below are the ota
-bench on the extracted core, worst of the three output levels, from ``signoff sim
-signoff/meissa.toml`` of the short benches at this revision, with ``rshunt=1e15`` in the
+to C1 (0.70 to 0.71 pF in all at tt with the sixteen XM6 fingers). The figures below are the ota
+bench on the extracted core, worst of the three output levels, from the clean-clone CI
+of 6d048b5, with ``rshunt=1e15`` in the
 simulator options as in the core configuration. Without it, the first operating point of
 the production trim is singular on the extracted core.
 
@@ -159,14 +160,14 @@ the production trim is singular on the extracted core.
 ota                 tt 25 C   ss 85 C   ss -20 C  ff -20 C
 ==================  ========  ========  ========  =========
 trim code           9         13        13        5
-phase margin (°)    64.2      64.1      68.9      63.3
+phase margin (°)    64.5      64.4      69.3      63.6
 UGF (MHz)           2.90      2.81      2.59      2.96
 PSRR 1 kHz (dB)     73.9      69.2      72.5      77.5
 PSRR 100 kHz (dB)   36.0      35.3      34.6      36.6
 noise (µVrms)       3.13      3.72      2.99      2.67
-pz ratio, least     0.988     0.913     0.750     1.111
-pz ratio, largest   1.173     1.063     0.931     1.342
-Cc/CL               0.180     0.182     0.181     0.178
+pz ratio, least     0.970     0.896     0.737     1.091
+pz ratio, largest   1.151     1.043     0.914     1.318
+Cc/CL               0.184     0.186     0.185     0.182
 headroom (mV)       253       51        43        464
 ==================  ========  ========  ========  =========
 

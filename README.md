@@ -69,53 +69,51 @@ budget out and says so in the file.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/meissa.toml` in the
-clean-clone CI run of revision 357af9a (SIGNOFF OPEN, with only pending rows failing),
-and core_pm, lu_b, wide_space and the area from `signoff run signoff/core.toml` in the
-same run (SIGNOFF PASS). In that run meissa_ctrl acted in every modulator run, the
-modulator benches ran at reltol 5e-4 with the StrongARM's outputs slowed, the ota and
-ota2 benches read the load at the load pole with either reference bit, and the ramp and
-sine were judged over their whole span. Source says
-what was simulated: "extracted" where the bench holds core and simulates its extracted
-layout (the other cells of that bench from their schematics), "schematic" where the
-bench holds no core, "model" for the Python model with its parameters from block
-simulations at the corner (core extracted), "RTL" for Icarus and "routed" for the
-OpenROAD flow. The worst value is over the four corners (tt 1.20 V 25 C; ss 1.08 V 85 C;
-ss 1.08 V -20 C; ff 1.32 V -20 C) unless the row is held to the typical corner. Mismatch
-rows use fixed-seed samples at typical. The rows sndr, sndr at -20 dBFS and noise come
-instead from `signoff sim signoff/meissa.toml sndr` at the four corners on revision 2a5a29c,
-which takes int1's noise from the `.noise` of its phase networks (Design review, R19).
+clean-clone CI run of revision 6d048b5 (SIGNOFF OPEN, with only the pending row
+ota2_pz_ratio_low failing), and core_pm, lu_b, wide_space and the area from `signoff run
+signoff/core.toml` in the same run (SIGNOFF PASS). The datasheet's generated tables
+(doc/datasheet_figures.rst) hold every figure of that run. In that run int1 had Cs1 of
+4 pF and Ci1 of 16 pF behind 50 kOhm of rppd (Rs1), 1.35 pF on x1 (XCL), and the first
+op-amp a 16 uA second stage; int2 had 200 kOhm ahead of its sampling switch and 1 pF on
+x2 (Design notes, Edge kick of the first integrator). Source says what was simulated:
+"extracted" where the bench holds core and simulates its extracted layout (the other cells
+of that bench from their schematics), "schematic" where the bench holds no core, "model"
+for the Python model with its parameters from block simulations at the corner (core
+extracted), "RTL" for Icarus and "routed" for the OpenROAD flow. The worst value is over
+the four corners (tt 1.20 V 25 C; ss 1.08 V 85 C; ss 1.08 V -20 C; ff 1.32 V -20 C) unless
+the row is held to the typical corner. Mismatch rows use fixed-seed samples at typical.
 
 | Row | Limit | Typical | Worst (corner) | Bench | Source |
 |---|---|---|---|---|---|
-| modulator_dc, density error, vin -0.24, 0.03, 0.24 V | ≤ 1 % | 0.04 to 0.16 % | 0.16 % (tt, 0.24 V) | dc | extracted |
-| modulator_dc_mismatch, 5 samples, vin 0.24 V | ≤ 1 % | | 0.04 % | dc | extracted |
-| ramp, worst deviation of the sinc3 at every clock, judged over -0.260 to +0.260 V | ≤ 1 % | 0.040 % | typical only | ramp | extracted |
-| sine, -6 dBFS 250 Hz, the same over one whole period | ≤ 1 % | 0.046 % | typical only | sine | extracted |
-| power | ≤ 120 uW | 29.3 to 29.8 uW | typical only | dc | extracted |
-| bias_startup | ≤ 50 us | 4.67 us | 5.78 us (ss -20 C) | startup | extracted |
-| ota_pm | ≥ 55 deg | 62.1 deg | 60.5 deg (ff) | ota | extracted |
-| ota_ugf | ≥ 2 MHz | 3.12 MHz | 2.80 MHz (ss -20 C) | ota | extracted |
-| ota_psrr_1k | ≥ 55 dB | 74.2 dB | 69.3 dB (ss 85 C) | ota | extracted |
-| ota_psrr_1k_mismatch, 10 samples | ≥ 55 dB | | 73.7 dB | ota | extracted |
-| ota_psrr_100k (stretch) | ≥ 25 dB | 36.5 dB | 35.1 dB (ss -20 C) | ota | extracted |
-| ota2_pm | ≥ 55 deg | 68.3 deg | 64.6 deg (ff) | ota2 | extracted |
-| bias_trim, after the 25 C trim | ≤ 5 % | 0.35 % (code 9) | 1.38 % (ss) | trim | extracted |
-| bias_trim_mismatch, 10 samples | ≤ 5 % | | 2.74 % | trim | extracted |
+| modulator_dc, density error, vin -0.24, 0.03, 0.24 V | ≤ 1 % | 0.04 to 0.16 % | 0.16 % | dc | extracted |
+| modulator_dc_mismatch, 5 samples, vin 0.24 V | ≤ 1 % | | 0.16 % | dc | extracted |
+| ramp, worst deviation of the sinc3 at every clock, judged over -0.260 to +0.260 V | ≤ 1 % | 0.033 % | typical only | ramp | extracted |
+| sine, -6 dBFS 250 Hz, the same over one whole period | ≤ 1 % | 0.065 % | typical only | sine | extracted |
+| power | ≤ 120 uW | 38.8 to 39.7 uW | typical only (23.1 to 42.0 uW over the corners) | dc | extracted |
+| bias_startup | ≤ 50 us | 4.68 us | 5.72 us (ss -20 C) | startup | extracted |
+| ota_pm | ≥ 55 deg | 64.5 deg | 63.7 deg (ff) | ota | extracted |
+| ota_ugf | ≥ 2 MHz | 2.90 MHz | 2.59 MHz (ss -20 C) | ota | extracted |
+| ota_psrr_1k | ≥ 55 dB | 74.0 dB | 69.2 dB (ss 85 C) | ota | extracted |
+| ota_psrr_1k_mismatch, 10 samples | ≥ 55 dB | | 73.5 dB | ota | extracted |
+| ota_psrr_100k (stretch) | ≥ 25 dB | 36.0 dB | 34.6 dB (ss -20 C) | ota | extracted |
+| ota2_pm | ≥ 55 deg | 67.3 deg | 62.3 deg (ff) | ota2 | extracted |
+| bias_trim, after the 25 C trim | ≤ 5 % | 0.33 % (code 9) | 1.38 % (ss) | trim | extracted |
+| bias_trim_mismatch, 10 samples | ≤ 5 % | | 2.27 % | trim | extracted |
 | bias_drift, -20 to 85 C (reported) | | 31.9 % | 34.9 % (ff) | trim | extracted |
-| core_pm, core alone (core configuration) | ≥ 55 deg | 61.9 deg | 61.3 deg (ff) | core_ac | extracted |
+| core_pm, core alone (core configuration) | ≥ 55 deg | 64.9 deg | 64.3 deg (ff) | core_ac | extracted |
 | ota_headroom, R1 rule margin (own row) | ≥ 0 mV | 253 mV | 42.7 mV (ss -20 C) | ota | extracted |
-| ota_noise, 0.5 to 250 Hz, estimate from .noise (own row) | ≤ 8 uVrms | 3.13 uVrms | 3.73 uVrms (ss 85 C) | ota | extracted |
-| ota_pz_ratio_low / high, zero over load pole, load read at the pole (own rows) | 0.7 to 1.4 | 0.763 to 1.078 | 0.523 (ss -20 C): misses, pending; 1.283 (ff) | ota | extracted |
-| ota_cc_over_cl, load read at the pole (own row) | ≤ 0.22 | 0.233: misses | 0.340 (ss 85 C): misses, pending | ota | extracted |
-| ota2_pz_ratio_low / high, load read at the pole (own rows) | 0.7 to 1.4 | 0.845 to 1.048 | 0.491 (ss -20 C): misses, pending; 1.321 (ff) | ota2 | extracted |
+| ota_noise, follower at VCM, 0.5 to 250 Hz, estimate from .noise (own row) | ≤ 8 uVrms | 3.13 uVrms | 3.72 uVrms (ss 85 C) | ota | extracted |
+| ota_pz_ratio_low / high, zero over load pole, load read at the pole (own rows) | 0.7 to 1.4 | 0.970 to 1.151 | 0.737 (ss -20 C); 1.318 (ff) | ota | extracted |
+| ota_cc_over_cl, load read at the pole (own row) | ≤ 0.22 | 0.184 | 0.186 (ss) | ota | extracted |
+| ota2_pz_ratio_low / high, load read at the pole (own rows) | 0.7 to 1.4 | 0.945 to 1.144 | 0.681 (ss -20 C): misses, pending; 1.385 (ff) | ota2 | extracted |
 | ota2_headroom (own row) | ≥ 0 mV | 253 mV | 42.7 mV (ss -20 C) | ota2 | extracted |
-| ota2_ugf (own row) | ≥ 2 MHz | 3.18 MHz | 2.78 MHz (ss -20 C) | ota2 | extracted |
+| ota2_ugf (own row) | ≥ 2 MHz | 3.30 MHz | 2.99 MHz (ss 85 C) | ota2 | extracted |
 | trim_cascode_margin (own row) | ≥ 0 mV | 36.6 mV | 24.8 mV (ff) | trim | extracted |
-| loop_x1_swing, x1's waveform (own row) | ≤ 0.30 V | 0.307 to 0.325 V | 0.335 V (ss -20 C, 0.24 V): misses, pending, three attempts recorded as out_of_reach | dc | extracted |
-| loop_x1_swing_mismatch, 5 samples (own row) | ≤ 0.30 V | | 0.355 V: misses, pending, three attempts recorded as out_of_reach | dc | extracted |
-| loop_x2_swing (own row) | ≤ 0.30 V | 0.11 to 0.14 V | 0.174 V (ss 85 C, -0.24 V); 0.164 V in the mismatch samples | dc | extracted |
-| loop_x1_settled, ends of the phases (own row) | ≤ 0.30 V | 0.13 to 0.22 V | 0.240 V (ss 85 C, -0.24 V); 0.245 V in the mismatch samples | dc | extracted |
-| loop_x2_settled (own row) | ≤ 0.30 V | 0.05 to 0.11 V | 0.135 V (ss 85 C, -0.24 V); 0.155 V in the mismatch samples | dc | extracted |
+| loop_x1_swing, x1's waveform (own row) | ≤ 0.30 V | 0.146 to 0.244 V | 0.244 V (tt, 0.24 V) | dc | extracted |
+| loop_x1_swing_mismatch, 5 samples (own row) | ≤ 0.30 V | | 0.254 V | dc | extracted |
+| loop_x2_swing (own row) | ≤ 0.30 V | 0.056 to 0.142 V | 0.142 V (tt, 0.24 V); 0.167 V in the mismatch samples | dc | extracted |
+| loop_x1_settled, ends of the phases (own row) | ≤ 0.30 V | 0.122 to 0.238 V | 0.238 V (tt, 0.24 V); 0.249 V in the mismatch samples | dc | extracted |
+| loop_x2_settled (own row) | ≤ 0.30 V | 0.046 to 0.139 V | 0.139 V (tt, 0.24 V); 0.164 V in the mismatch samples | dc | extracted |
 | loop_q_flips, loop_wrong_decisions, and their mismatch rows (own rows) | 0 | 0 | 0 | dc | extracted |
 | logic_dout, dout against Q's decision, and its mismatch row (own rows) | 0 | 0 | 0 | dc | extracted, gates |
 | logic_trim_code, code on the trim pins over the counted cycles (own row) | 8 | 8 | 8 | dc | extracted, gates |
@@ -127,9 +125,10 @@ which takes int1's noise from the `.noise` of its phase networks (Design review,
 | dacsel_function (own row) | 0 | 0 | 0 | dacsel | schematic |
 | tgate_ron (own row) | ≤ 10 kOhm | 5.17 kOhm | 6.34 kOhm (ss 85 C) | tgate | schematic |
 | lu_b, wide_space, own rule counts on the drawn core (core configuration) | 0 | 0 | 0 | drc_rules | layout |
-| sndr, -6 dBFS, 50 Hz, 0.5 to 250 Hz (signoff sim on 2a5a29c) | ≥ 74 dB | 80.1 dB | 80.1 dB (tt) | sndr | model |
-| sndr at -20 dBFS (reported, signoff sim on 2a5a29c) | | 66.1 dB | 66.1 dB (ss 85 C) | sndr | model |
-| noise, in band (stretch), int1's noise from .noise of its phase networks, an estimate (signoff sim on 2a5a29c) | ≤ 10 uVrms | 10.5 uVrms | 10.5 uVrms (tt; also ss 85 C and ff): misses, pending | sndr | model |
+| sndr, -6 dBFS, 50 Hz, 0.5 to 250 Hz | ≥ 74 dB | 87.3 dB | 86.6 dB (ss 85 C) | sndr | model |
+| noise_target, in band, int1's noise from .noise of its phase networks, an estimate (own row) | ≤ 6 uVrms | 4.62 uVrms | 5.02 uVrms (ss 85 C) | sndr | model |
+| noise, the same (stretch) | ≤ 10 uVrms | 4.62 uVrms | 5.02 uVrms (ss 85 C) | sndr | model |
+| sndr at -20 dBFS (reported) | | 73.3 dB | 72.5 dB (ss 85 C) | sndr | model |
 | model_agree, model against transistors, vin -0.24, 0.03, 0.24 V | ≤ 1 % | 0.20 % | 0.20 % (one count of 512) | dc | model, extracted |
 | logic_bench, self-checking testbench, 8,884 checks | 0 | 0 | one run | logic | RTL |
 | logic_reset, outputs unknown after reset | 0 | 0 | one run | logic | RTL |
@@ -137,25 +136,26 @@ which takes int1's noise from the `.noise` of its phase networks (Design review,
 | logic_setup, 5 % derate, slow and fast libraries | ≥ 0 ns | | 1171 ns | flow | routed |
 | logic_hold, 5 % derate, slow and fast libraries | ≥ 0 ns | | 0.124 ns | flow | routed |
 
-The ramp's worst deviation sits at the top of its range. The 100 fF on each StrongARM
-output slow a 1 mV decision from 0.94 to 4.2 ns at tt and from 1.9 to 10.3 ns at ss,
--20 C. Against the run of 1f2d4b9 the integrators' largest excursions rose: x1 from 0.326
-to 0.335 V (0.334 to 0.355 V in the mismatch samples) and x2 from 0.145 to 0.174 V. The
-states at the ends of the phases rose by up to 11 mV (x1) and 17 mV (x2). This run changed
-the tolerance, the comparator, clkgen, dacsel and ota2's XM9 together, so the rise is not
-assigned to one of them.
+The noise budget at each corner, from the sndr bench of the same run (model, an estimate
+from `.noise`, uVrms in band and input-referred):
 
-core is 149.5 um by 178.0 um, 26,606 um² (`core.area_um2` of `signoff run
-signoff/core.toml`, which passes DRC in the kit's deck, LVS and core_pm). Still open in signoff/pending: the stretch row noise, x1's edge
-kick (rows loop_x1_swing and loop_x1_swing_mismatch, which carry three recorded attempts
-each as out_of_reach), the run time, a solver stop of the ota bench in one mismatch
-sample at ss, 1.08 V, -20 C, which CI does not run, and the rows ota_pz_ratio_low,
-ota_cc_over_cl and ota2_pz_ratio_low with the load read at the load pole. The
-planted faults are a slip in core's drawn M9 width (caught by ota_pm), a slip in the drawn
-mirror length (caught by sndr), and the trim register resetting to code 0 (caught by
-logic_bench). At the typical corner the first op-amp's
-integrating-phase load is 2.14 pF at 100 kHz with the input pair's gate on the summing
-node, and 1.78 to 2.07 pF at its load pole over the output levels and reference bits.
+| Part | tt | ss 85 C | ss -20 C | ff |
+|---|---|---|---|---|
+| first op-amp, its own noise in band (flicker included) | 3.17 | 3.77 | 3.05 | 2.69 |
+| first op-amp, wideband noise sampled by the phi2 network, folded | 3.06 | 3.03 | 2.65 | 3.06 |
+| phi2 switches and Rs1 | 1.38 | 1.46 | 1.22 | 1.34 |
+| phi1 network | 1.42 | 1.50 | 1.26 | 1.37 |
+| int1 in all | 4.83 | 5.27 | 4.40 | 4.50 |
+| the model's in-band noise | 4.62 | 5.02 | 4.22 | 4.31 |
+
+core is 177.5 um by 191.5 um, 33,986 um² (`core.area_um2` of `signoff run
+signoff/core.toml`, which passes DRC in the kit's deck, LVS and core_pm); the 16 uA second
+stage took it from 26,606 um². Still open in signoff/pending: the run time and
+ota2_pz_ratio_low. The planted faults are a slip in core's drawn M9 width (caught by
+ota_pm), a slip in the drawn mirror length (caught by noise_target: 16.5 uVrms on the
+model at tt), and the trim register resetting to code 0 (caught by logic_bench). The
+commits after 6d048b5 change text, the datasheet generator's figure list and the
+loop-health design note only.
 
 ## Release runs
 
@@ -206,13 +206,23 @@ settings and designs by, because they are the same on every machine of this kind
 iteration's time is not (1.0 ms alone here, about 1.5 ms on the extracted core on an 8-core
 Intel Xeon at 2.6 GHz).
 
-| Run | CPU-minutes each in the CI of 357af9a (19 to 24 simulations on 8 cores) | Newton iterations a clock | Alone on an idle core |
+| Run | CPU-minutes each in the CI of 6d048b5 (19 to 24 simulations on 8 cores) | Newton iterations a clock | Alone on an idle core |
 |---|---|---|---|
-| dc, 64 + 512 + 3 cycles, 12 corner runs and 5 mismatch samples | 14.7 to 19.6 of transient, 286 for all 17 | 1,193 to 1,627 (ff 1,583 to 1,627, tt 1,323 to 1,492, ss 1,193 to 1,269) | tt, vin 0.03 V: 14.7 of transient and 1.2 of block simulations and logic synthesis, 15.9 min wall |
-| ramp, 64 + 721 + 2 cycles | 21.2 | 1,442 | |
-| sine, 64 + 1215 + 2 cycles | 34.1 | 1,471 | |
-| everything else (installs, unit tests, layout, core's configuration, the dc runs' block simulations, the short benches, the flow, the faults) | about 77 | | not measured alone |
-| `.ci/run`, whole | 55.8 min wall and about 418 CPU-minutes (system-wide busy time) | | |
+| dc, 64 + 512 + 3 cycles, 12 corner runs and 5 mismatch samples | 14.8 to 20.1 of transient, 291 for all 17 | 1,182 to 1,633 (ff 1,563 to 1,633, tt 1,280 to 1,459, ss 1,182 to 1,251) | not measured for this circuit |
+| ramp, 64 + 721 + 2 cycles | 21.9 | 1,426 | |
+| sine, 64 + 1215 + 2 cycles | 34.7 | 1,448 | |
+| `.ci/run`, whole | 61.5 min wall and 455 CPU-minutes (user and system time of `.ci/run` and every process under it) | | |
+
+The CI of 6d048b5 counts CPU by process accounting (`/usr/bin/time` around `.ci/run`),
+where the earlier rows below took the machine's busy time from /proc/stat, which also held
+other work. The circuit of 6d048b5 made the dc runs about as dear as before (291 against
+286 CPU-minutes). The rise of the whole from 418 to 455 was not split between the sndr
+bench's three added `.noise` runs a corner, the ota bench's heavier load and the other way
+of counting.
+
+The CI of 357af9a, on the released integrators: dc 14.7 to 19.6 CPU-minutes of transient
+(286 for all 17), 1,193 to 1,627 Newton iterations a clock, ramp 21.2, sine 34.1, the rest
+about 77, and 55.8 min wall with about 418 CPU-minutes of system-wide busy time.
 
 The same dc run cost 18.0 CPU-minutes in the CI and 14.7 alone, with the same iterations to
 the count, so three simulations a core made every run about a quarter dearer. A clean-clone
@@ -235,7 +245,7 @@ only after about 48 (Modulator transient settings, Where the time goes now). Of 
 time points, half fall on clkgen's RC delays and the stages after them.
 
 The goal of at most 1,500 Newton iterations a clock is met at tt and ss and missed at ff
-(1,627), and the whole CI's 418 CPU-minutes miss the 400 of the goal. A machine with 2 cores
+(1,633), and the whole CI's 61.5 minutes and 455 CPU-minutes miss the 60 and 400 of the goal. A machine with 2 cores
 would need about 3.5 hours. Both stay open in signoff/pending as run_time.
 
 | Other runs | Measured |
